@@ -1,0 +1,58 @@
+// =============================================================================
+// arccap_bank.sv  --  N sequencers behind one d_cosim instance
+// =============================================================================
+
+`timescale 1ns/1ps
+
+module arccap_bank #(
+    parameter int N = 5
+) (
+    input  logic [N+3:0]                            bank_in,
+    output logic [41*N*1/8 - 41*N*0/8 - 1:0]        bank_out_0,
+    output logic [41*N*2/8 - 41*N*1/8 - 1:0]        bank_out_1,
+    output logic [41*N*3/8 - 41*N*2/8 - 1:0]        bank_out_2,
+    output logic [41*N*4/8 - 41*N*3/8 - 1:0]        bank_out_3,
+    output logic [41*N*5/8 - 41*N*4/8 - 1:0]        bank_out_4,
+    output logic [41*N*6/8 - 41*N*5/8 - 1:0]        bank_out_5,
+    output logic [41*N*7/8 - 41*N*6/8 - 1:0]        bank_out_6,
+    output logic [41*N*8/8 - 41*N*7/8 - 1:0]        bank_out_7
+);
+
+    // d_cosim maps the first node of an XSPICE port list to the MSB of the
+    // first port, and runs the ports on in declaration order. Its Icarus shim
+    // keeps one 32-bit word a port and hangs on a wider one, so the output
+    // stream is cut into eight ports of at most 32 bits, which holds up to
+    // N = 6. The instance then reads
+    //   inputs   CLK RST_N START CAL CMP(0) ... CMP(N-1)
+    //   outputs  converter 0, then 1, ..., each as RST MIL EXC T[6:0] B[2:0]
+    //            HALF CALUP CALDN SMP F[7:0] CMPCLK CODE[12:0] DONE OVER
+    localparam int LINES = 41 * N;
+
+    logic             clock, reset_n, start, calibrate;
+    logic [LINES-1:0] lines;
+
+    assign {clock, reset_n, start, calibrate} = bank_in[N+3:N];
+
+    assign {bank_out_0, bank_out_1, bank_out_2, bank_out_3,
+            bank_out_4, bank_out_5, bank_out_6, bank_out_7} = lines;
+
+    for (genvar k = 0; k < N; k++) begin : converter
+        logic        rst, mil, exc, half, calup, caldn, smp, cmpclk, done, over;
+        logic [6:0]  t;
+        logic [2:0]  b;
+        logic [7:0]  f, span;
+        logic [12:0] code;
+
+        arccap_sequencer sequencer (
+            .CLK(clock), .RST_N(reset_n), .START(start), .CAL(calibrate),
+            .CMP(bank_in[N-1-k]),
+            .RST(rst), .MIL(mil), .EXC(exc), .T(t), .B(b), .HALF(half),
+            .CALUP(calup), .CALDN(caldn), .SMP(smp), .F(f), .CMPCLK(cmpclk),
+            .CODE(code), .SPAN(span), .DONE(done), .OVER(over)
+        );
+
+        assign lines[41*(N-k)-1 -: 41] =
+            {rst, mil, exc, t, b, half, calup, caldn, smp, f, cmpclk, code, done, over};
+    end
+
+endmodule

@@ -1,0 +1,115 @@
+=======================================
+arccapreadout design review findings
+=======================================
+
+1. Findings against the plan
+============================
+
+The plan was reviewed before design work by working concrete cases through
+it. Each finding below is held by a test or a run of the project, named in the
+last column. A run named as a signoff row is part of every CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R1
+     - serious
+     - With HALF falling at the excitation step the coarse residue lay between
+       0 and 1 Cu, so a coarse bit dropped by an unsettled decision pushed F to
+       its clip (258.5 fF read 0.39 fF low at tt, 208.6 fF read 1.1 fF low).
+     - HALF stays high through the coarse search and falls with the final D.
+       The residue is centred, and F lies within 64 to 191.
+     - Rows ``band_208`` and ``band_258``: transistor conversions of 208.6 and
+       258.5 fF in the convert bench, within 0.2 fF after calibration at tt.
+   * - R2
+     - serious
+     - The fine span did not track the coarse step over the capacitor corners
+       (139.8 fine codes per Cu at fast, 118.8 at slow), leaving 0.5 to 0.6 fF
+       of error after two-point calibration.
+     - Attenuation array of the same 1 x 1 um cell, under 25 fF of other
+       capacitance on TOP, and a fine-gain calibration that measures S.
+     - Rows ``error_40`` to ``error_480`` at slow and fast, and
+       ``model_agreement``. The calibration is not built yet and stands in
+       the pending list.
+   * - R3
+     - serious
+     - Binary coarse MSBs made the INL near code 31 depend on units the 500 fF
+       end point does not use, about 0.36 fF worst of 12 seeds at slow.
+     - Seven thermometer groups of eight units in common centroid.
+     - Rows ``model_inl`` and ``model_enob`` with 12 seeds at every corner.
+       The model is not built yet and stands in the pending list.
+   * - R4
+     - serious
+     - The noise budget left out the op-amp noise frozen on SENSE when the
+       unity-gain reset opens (0.15 fF alone at 85 C).
+     - MIL adds three more Miller capacitors during reset, and VREF carries
+       20 pF.
+     - Row ``noise``: the noise bench runs .noise in the reset configuration
+       as well as in amplification and prints each term.
+   * - R5
+     - serious
+     - SMP closed during reset put the fine CDAC on the unity-gain loop, with
+       37 degrees of phase margin.
+     - SMP is open during reset and closes with the excitation step.
+     - Row ``amp_reset_stability``: the amp_loop bench in reset with SMP open
+       and MIL high.
+   * - R6
+     - serious
+     - Settling had 4 % margin and missed 1.8 us at 85 C with a fixed bench
+       current.
+     - GBW of at least 50 MHz at every corner, with up to 250 uA.
+     - Row ``amp_settling``: the amp_step bench with the 500 fF sensor at
+       every corner.
+   * - R7
+     - serious, estimated
+     - A reset switch with about 1 V across it while RES sits at a rail could
+       leak 0.3 fF of charge at fast.
+     - The reset is a T-switch whose middle node goes to VREF while open.
+     - The T-switch is built. The leakage figure at the fast corner with RES
+       at each rail is not built yet and stands in the pending list.
+   * - R8
+     - minor
+     - 0 fF sat 0.5 Cu above code 0, so a small negative offset clipped.
+     - OFS rises with EXC and puts 0 fF at code 192.
+     - Row ``function_range`` (headroom_ff of the convert bench) at every
+       corner.
+
+2. Findings of the second review
+================================
+
+A second reading of the plan raised two more cases. They are held as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - serious
+     - At fast (Cu = 8.27 fF, Cs = 384 fF, Cs/Cu + 1 = 47.45) trial 32 drives
+       RES to the 0 V rail and trial 48 must recover past VREF within 500 ns.
+       Saturation recovery and slewing can leave the bit wrongly kept and F
+       clipped, about 0.4 fF of error.
+     - See section 3. The sequencer has a parameter for one extra settling
+       cycle before each of the second to fifth coarse decisions.
+     - Row ``saturation_recovery``: the convert bench's sensor of
+       46.45 Cu of the corner, within 0.2 fF after calibration at every
+       corner.
+   * - S2
+     - serious
+     - A calibration started from a sensor value that puts F1 at 128 clips F2
+       at 0 when S is 130, so S is stored as 128 and every conversion carries
+       a code of error at each end of the residue.
+     - Calibrate with EXC and OFS held low and D = 0, so HALF puts F1 near 64
+       and a rising CALU unit puts F2 near 192 whatever the sensor value.
+     - The calibration is not built yet. The rule stands in its pending row.

@@ -1,0 +1,116 @@
+==============================
+arccapreadout design failures
+==============================
+
+Each failure met while the converter was built is kept here with its cause
+and its fix. Figures are from the schematic at the corner named.
+
+1. Residue amplifier
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - First-stage output at 0.5 V, input pair in triode.
+     - A regular PMOS mirror load has Vt near 1 V.
+     - lvt PMOS load.
+   * - A0 of 69 to 73 dB against 74 dB.
+     - The lvt NMOS has an intrinsic gain of only 50 to 85.
+     - L = 2 um on the pair, a cascoded output sink and L = 1.5 um PMOS.
+   * - A0 of 72.9 dB at fast.
+     - The mirror load ran near triode because its current density did not
+       match the second stage.
+     - The load is 1/6 of the output device at 1/6 of its current.
+   * - Input-referred noise of 0.243 fF (186 uV frozen on SENSE).
+     - Bias-line noise through the sink, a 2.95 kohm nulling resistor that
+       widened the reset loop, a low-resistance T-switch, a small Cc and the
+       MIL switch resistance.
+     - A 200 kohm and 2 pF filter on VBN, a 1.7 kohm nulling resistor, a
+       smaller T-switch, Cc of 1.64 pF with 80 uA of tail, a wider MIL gate.
+       The estimate fell to 0.121 to 0.133 fF.
+   * - Reset phase margin of 46.9 degrees at slow.
+     - A T-switch of W = 1 and 2 um, chosen for noise, put a pole inside the
+       reset loop.
+     - 1.5 and 3 um devices.
+   * - Settling of 1.64 us at fast.
+     - A 200 kohm filter on VBNC left a 0.6 us tail.
+     - The VBNC resistor was removed, keeping 1 pF on the diode.
+   * - amp_loop printed 272 degrees on a broken amplifier.
+     - The loop phase was not wrapped.
+     - The phase is taken into (-360, 0] before the margin is formed.
+
+2. Capacitor arrays
+===================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - TOP did not settle at slow (37 mV off after 1 us).
+     - The SMP transmission gate of regular devices had about 385 kohm near
+       0.9 V at ss, 1.7 V and -40 C.
+     - lvt devices, 11 kohm at worst, settling in 139 ns at slow.
+   * - Fine span 0.4 % high after the real comparator was connected.
+     - The comparator input is 5.3 fF in reset, not the 4 fF assumed.
+     - The attenuation counts 16.9 fF of other capacitance on TOP (251 units).
+   * - The arrays bench took 180 s of CPU.
+     - A time step of 0.1 ns was given as the largest step.
+     - 5 ns, with the same ratios.
+
+3. Comparator
+=============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - +1 mV was read as 0 with INP on a floating 1.35 pF plate.
+     - Kickback of about 10 mV from the channel charge of a W = 8 um pair.
+     - A W = 4 um pair (4.8 mV at tt). Kickback is printed as a figure of
+       its own.
+   * - 8.5 mV of offset with no mismatch, toward the previous decision.
+     - The NAND latch loaded the StrongARM outputs with a state-dependent
+       gate capacitance.
+     - Two inverters buffer each output before the latch.
+   * - Noise estimate of 0.42 mV against 0.5 mV.
+     - A strong tail left only 0.23 ns of integration.
+     - Tail W = 1 um, L = 0.5 um: 0.57 ns of integration, 0.34 mV.
+
+4. Sequencer and converter benches
+==================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - ngspice hung at t = 0 at full CPU with the sequencer in d_cosim.
+     - The Icarus shim keeps one 32-bit word a port and hangs on a wider port.
+     - The bank's outputs are cut into eight ports of at most 32 bits, which
+       holds up to six converters in one run.
+   * - A second transient in one deck saw no co-simulator ports.
+     - d_cosim does not restart Icarus for a second analysis.
+     - One transient a deck. The converter benches convert five sensors in
+       parallel, each with its own sequencer inside one Icarus bank.
+   * - A second d_cosim instance in one deck stopped with "This VVP
+       simulation has already run".
+     - Icarus runs one simulation a process.
+     - One bank module holds every sequencer of a run.
+   * - The code read back as zero.
+     - The ngspice control language took ``>`` as a redirection.
+     - Comparisons are written with ``gt``.
+   * - Sequencer testbench checks failed at falling edges.
+     - The checks raced the non-blocking updates of the same edge.
+     - Checks are made 1 ns after the edge.
