@@ -4,10 +4,10 @@
 # =============================================================================
 """Two-point calibration of the converter bench's codes.
 
-The bench prints, for each converter of the run, ``sensor_LABEL_ff``,
-``code_LABEL``, ``over_LABEL`` and ``done_LABEL``. The converters labelled 0
-and 500 are the calibration points; every other label gets
-``error_LABEL_ff``, the magnitude of its calibrated error in fF.
+The bench prints, for each converter of the run, ``converter_LABEL_sensor_ff``,
+``converter_LABEL_code``, ``converter_LABEL_over`` and ``converter_LABEL_done``.
+The converters labelled 0 and 500 are the calibration points; every other
+label gets ``error_LABEL_ff``, the magnitude of its calibrated error in fF.
 """
 
 import os
@@ -17,8 +17,8 @@ import sys
 import numpy as np
 
 CODE_MAX = 8191
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-FIELDS = ("sensor", "code", "over", "done")
+LINE = re.compile(r"^\s*converter_([A-Za-z0-9]+)_(sensor_ff|code|over|done)\s*=\s*(\S*)\s*$")
+FIELDS = ("sensor_ff", "code", "over", "done")
 
 
 class BenchLogError(Exception):
@@ -26,33 +26,20 @@ class BenchLogError(Exception):
 
 
 def read_figures(text):
-    figures = {}
+    table = {}
     for line in text.splitlines():
         match = LINE.match(line)
         if not match:
             continue
-        name, value = match.groups()
-        if not name.startswith(FIELDS):
-            continue
+        label, field, value = match.groups()
         try:
-            figures[name] = float(value)
+            table.setdefault(label, {})[field] = float(value)
         except ValueError:
             raise BenchLogError(f"unparsed value in line: {line.strip()}")
-    return figures
+    return table
 
 
-def converters(figures):
-    table = {}
-    for name, value in figures.items():
-        for field in FIELDS:
-            prefix = field + "_"
-            if name.startswith(prefix):
-                label = name[len(prefix):]
-                if field == "sensor":
-                    if not label.endswith("_ff"):
-                        raise BenchLogError(f"sensor line without unit: {name}")
-                    label = label[:-3]
-                table.setdefault(label, {})[field] = value
+def converters(table):
     for label, entry in table.items():
         missing = [field for field in FIELDS if field not in entry]
         if missing:
@@ -70,7 +57,7 @@ def calibrate(table):
         if label not in table:
             raise BenchLogError(f"calibration point {label} fF is missing")
     low, high = table["0"], table["500"]
-    span = high["sensor"] - low["sensor"]
+    span = high["sensor_ff"] - low["sensor_ff"]
     gain = (high["code"] - low["code"]) / span
     if not np.isfinite(gain) or gain <= 0:
         raise BenchLogError(f"calibration gain is not positive: {gain}")
@@ -80,8 +67,8 @@ def calibrate(table):
     for label, entry in table.items():
         if label in ("0", "500"):
             continue
-        reading = low["sensor"] + (entry["code"] - low["code"]) / gain
-        errors[label] = reading - entry["sensor"]
+        reading = low["sensor_ff"] + (entry["code"] - low["code"]) / gain
+        errors[label] = reading - entry["sensor_ff"]
         results[f"error_{label}_ff"] = abs(errors[label])
         results[f"signed_{label}_ff"] = errors[label]
     if errors:

@@ -56,7 +56,7 @@ def compose(deck_text):
 
 def read_code(log_text):
     values = {}
-    for name in ("code_250", "done_250", "over_250"):
+    for name in ("converter_250_code", "converter_250_done", "converter_250_over"):
         match = re.search(rf"^{name} = (\S+)$", log_text, re.MULTILINE)
         if not match:
             raise ConversionError(f"the run printed no {name}")
@@ -64,12 +64,12 @@ def read_code(log_text):
             values[name] = float(match.group(1))
         except ValueError:
             raise ConversionError(f"unparsed {name}: {match.group(1)}")
-    if values["done_250"] != 1:
+    if values["converter_250_done"] != 1:
         raise ConversionError("the converter never raised DONE")
-    code = values["code_250"]
+    code = values["converter_250_code"]
     if code != int(code) or not 0 <= code <= 8191:
         raise ConversionError(f"no 13-bit code: {code}")
-    return int(code), int(values["over_250"])
+    return int(code), int(values["converter_250_over"])
 
 
 def capacitance_ff(code):

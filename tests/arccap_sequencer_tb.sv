@@ -77,6 +77,15 @@ module arccap_sequencer_tb;
     // -------------------------------------------------------------------------
 
     int passed = 0, failed = 0;
+
+    // A DONE that never rises would stall the bench, so it is bounded by cycles.
+    initial begin
+        repeat (5000) @(posedge clk);
+        $display("FAIL watchdog: the bench did not finish within 5000 cycles");
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $finish(0);
+    end
+
     int clocks_seen = 0;
     int coarse_fires = 0, fine_fires = 0, bad_fires = 0;
 

@@ -20,13 +20,13 @@ def ideal_code(sensor_ff, cu=CU):
 
 def log_for(points, over=None):
     over = over or {}
-    lines = ["ngspice banner", "Note: unrelated"]
+    lines = ["ngspice banner", "done_time = 2.05e-05", "code_250 = 17"]
     for label, sensor, code in points:
         lines += [
-            f"sensor_{label}_ff = {sensor}",
-            f"code_{label} = {code}",
-            f"over_{label} = {over.get(label, 0)}",
-            f"done_{label} = 1",
+            f"converter_{label}_sensor_ff = {sensor}",
+            f"converter_{label}_code = {code}",
+            f"converter_{label}_over = {over.get(label, 0)}",
+            f"converter_{label}_done = 1",
         ]
     return "\n".join(lines)
 
@@ -101,14 +101,14 @@ def test_missing_calibration_point_fails():
 
 def test_missing_field_fails():
     text = log_for([(str(s), s, ideal_code(s)) for s in (0, 250, 500)])
-    text = "\n".join(line for line in text.splitlines() if line != "done_250 = 1")
+    text = "\n".join(line for line in text.splitlines() if line != "converter_250_done = 1")
     with pytest.raises(cf.BenchLogError):
         run(text)
 
 
 def test_garbled_value_fails():
     text = log_for([(str(s), s, ideal_code(s)) for s in (0, 250, 500)])
-    text = text.replace("code_250 = ", "code_250 = 33x")
+    text = text.replace("converter_250_code = ", "converter_250_code = 33x")
     with pytest.raises(cf.BenchLogError):
         run(text)
 

@@ -21,7 +21,7 @@ def run_bench(folder, settle_cycles):
         capture_output=True, text=True)
     assert build.returncode == 0, f"iverilog failed:\n{build.stderr}"
 
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     assert run.returncode == 0, f"vvp failed:\n{run.stderr}"
     return run.stdout
 

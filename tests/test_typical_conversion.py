@@ -13,7 +13,8 @@ import typical_conversion as tc  # noqa: E402
 
 
 def log(code="3353", done="1", over="0"):
-    return f"noise\ncode_250 = {code}\nover_250 = {over}\ndone_250 = {done}\nend\n"
+    return (f"noise\nconverter_250_code = {code}\nconverter_250_over = {over}\n"
+            f"converter_250_done = {done}\nend\n")
 
 
 def test_code_and_capacitance():

@@ -1,0 +1,85 @@
+# arccapreadout
+
+arccapreadout is a two-step SAR capacitance-to-digital converter IP on SKY130
+(sky130A, 1.8 V devices) for a MEMS pressure and acceleration sensor. It
+converts 0 to 500 fF of sensor capacitance into a 13-bit code in 18 cycles of
+a 1 MHz clock, from a 1.7 to 1.9 V supply over -40 to 85 C. A coarse 6-bit
+charge-balancing CDAC cancels the sensor at the virtual ground of a residue
+amplifier with a gain of 16, and an 8-bit top-plate SAR resolves the residue
+with the same StrongARM comparator. The fine range spans two coarse steps, so
+coarse decision errors and comparator offset are absorbed.
+
+## 1. Block diagram
+
+```
+   EXC pin ---+                      T[6:0] B[2:0] HALF OFS CALUP CALDN
+              |                           |  arccap_bridge (66.5 Cu)
+        Cs  =====                       =====
+              |                           |
+  1 pF pad ---+------------ SENSE --------+------- C2 = 4 Cu -------+
+                               |                                    |
+                               +--(-)  arccap_opamp  ---------------+-- RES
+                   VREF -----------(+)  (arccap_resamp, T-switch reset) |
+                                                                    [SMP]
+                                                                     |
+                                          arccap_finedac (255 + 251 units) TOP
+                                                                     |
+                                         arccap_comparator (+) <-----+
+                                                   VREF -> (-) ----> CMP
+  IBIAS 10 uA -> arccap_bias -> VBN, VBNC
+
+  CLK, START, CAL -> arccap_sequencer -> RST MIL EXC T B HALF SMP F CMPCLK
+                                      -> CODE[12:0] DONE OVER
+```
+
+Every logic line reaches the analog blocks through a sky130_fd_sc_hd buffer
+in arccap_core, and the comparator output returns through one.
+
+## 2. Results
+
+The table below gives the figures of the specification and of the project's
+own rows. Every figure comes from the transistor schematic with estimated wire
+loads (nothing is drawn yet), simulated by `signoff run signoff/arccap.toml`
+with the bench named in the row. An empty cell is a corner that the row does
+not cover. Rows that are not met, and parts not built yet, are listed in
+signoff/pending.
+
+| Row | Bench | Limit | tt | slow | fast |
+|-----|-------|-------|----|------|------|
+RESULTS_TABLE
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high)
+and fast (ff, 1.9 V, 85 C, res and cap low). The noise row runs at 85 C at
+every corner and is an estimate from .noise, as ngspice has no periodic noise
+analysis. A single transistor conversion takes about 45 s of CPU, and a
+converter bench of five conversions about CONVERT_CPU min.
+
+## 3. Use
+
+Two commands do all set-up on a fresh machine with the SKY130 kit and the
+tools below:
+
+| Command | Action |
+|---------|--------|
+| `make` | Netlists the schematics, builds the sequencer, converts a 250 fF sensor at tt and prints the code and the capacitance. |
+| `make check` | Runs the tests: calibration and code scripts, generators against committed files, and the sequencer's self-checking Icarus testbench. |
+| `make signoff` | Runs the sign-off, as CI does after `make check`. |
+
+The tools needed are ngspice 45 with the Icarus shim for d_cosim, Icarus
+Verilog, xschem with the kit's xschemrc, Python 3 with numpy, scipy and
+pytest, and `signoff`, the project's sign-off tool. Only a last line of
+SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every
+failing item is on the pending list.
+
+## 4. Repository
+
+| Folder | Contents |
+|--------|----------|
+| cells/ | xschem leaves (bridge, opamp, finedac, comparator, bias) and SPICE levels above them (resamp, core, wire loads) |
+| rtl/ | arccap_sequencer.sv |
+| benches/ | ngspice benches and the d_cosim sequencer bank |
+| scripts/ | measurement and run scripts |
+| tools/ | generators of the schematics and of the converter benches |
+| tests/ | pytest tests, the sequencer testbench and the planted faults |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review findings and design failures |
