@@ -4,7 +4,8 @@
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
-PYTHON     ?= python3
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python
 XSCHEMRC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD      := build
 LEAVES     := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
@@ -14,13 +15,21 @@ SEQUENCER  := rtl/arccap_sequencer.sv benches/arccap_bank.sv
 BANKS      := $(BUILD)/sim/arccap_bank5.vvp $(BUILD)/sim/arccap_bank1.vvp
 
 export PDK_ROOT
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: typical netlists banks check signoff clean
+.PHONY: typical netlists banks check signoff plot clean
 
 # ---------------------------------------------------------------- one conversion
 
-typical: netlists banks
+typical: netlists banks $(VENV)/ready
 	$(PYTHON) scripts/typical_conversion.py
+
+# ---------------------------------------------------------------- Python packages
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # ---------------------------------------------------------------- xschem netlists
 
@@ -49,11 +58,15 @@ $(BUILD)/sim/arccap_bank1.vvp: $(SEQUENCER)
 
 # ---------------------------------------------------------------- tests and sign-off
 
-check: netlists banks
+check: netlists banks $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists banks
+signoff: netlists banks $(VENV)/ready
 	signoff run signoff/arccap.toml
+
+# waveform plot for the documentation
+plot: netlists banks $(VENV)/ready
+	cd scripts && $(abspath $(PYTHON)) plot_conversion.py
 
 clean:
 	rm -rf $(BUILD)

@@ -26,7 +26,7 @@ last column. A run named as a signoff row is part of every CI run.
      - HALF stays high through the coarse search and falls with the final D.
        The residue is centred, and F lies within 64 to 191.
      - Rows ``band_208`` and ``band_258``: transistor conversions of 208.6 and
-       258.5 fF in the convert bench, within 0.2 fF after calibration at tt.
+       258.5 fF in the convert_cases bench, within 0.2 fF after calibration at tt.
    * - R2
      - serious
      - The fine span did not track the coarse step over the capacitor corners
@@ -100,11 +100,17 @@ A second reading of the plan raised two more cases. They are held as follows.
        RES to the 0 V rail and trial 48 must recover past VREF within 500 ns.
        Saturation recovery and slewing can leave the bit wrongly kept and F
        clipped, about 0.4 fF of error.
-     - See section 3. The sequencer has a parameter for one extra settling
-       cycle before each of the second to fifth coarse decisions.
-     - Row ``saturation_recovery``: the convert bench's sensor of
-       46.45 Cu of the corner, within 0.2 fF after calibration at every
-       corner.
+     - None needed on this op-amp, which slews at 31 to 38 V/us in
+       amplification against the 5 V/us of the case and recovers from the
+       rail within the 500 ns. The 18-cycle schedule is kept. The sequencer
+       has a parameter (SETTLE_CYCLES) for one extra cycle before each of the
+       second to fifth coarse decisions (22 cycles), tested in its Icarus
+       bench.
+     - Row ``saturation_recovery``: a sensor of 46.45 Cu of the corner in the
+       convert_cases bench (384.0 fF at fast, 470.3 fF at tt), within 0.2 fF
+       after calibration at every corner. The first schematic runs read
+       0.043 (tt), 0.041 (slow) and 0.028 fF (fast), with D = 47 and no OVER
+       at fast.
    * - S2
      - serious
      - A calibration started from a sensor value that puts F1 at 128 clips F2

@@ -18,7 +18,8 @@ GENERATORS = ["gen_arrays", "gen_leaves", "gen_convert_deck"]
 def generate(name, folder):
     """Run one generator into folder; return the relative paths it wrote."""
     module = importlib.import_module(name)
-    assert module.main(["--out", str(folder)]) == 0
+    generated = importlib.import_module("generated")
+    assert generated.main(module.outputs, name, ["--out", str(folder)]) == 0
     written = {path.relative_to(folder).as_posix() for path in folder.rglob("*") if path.is_file()}
     assert written == set(module.outputs()), f"{name} wrote {sorted(written)}"
     return sorted(written)

@@ -8,14 +8,12 @@ Run from anywhere; the output is a pure function of this file, so running it
 again reproduces both schematics byte for byte.
 """
 
-import argparse
 import math
-import pathlib
 import sys
 
-from xschem_writer import Sheet, pins, write
+import generated
+from xschem_writer import Sheet, pins
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = "tools/gen_arrays.py"
 
 # ---------------------------------------------------------------- cell sizes
@@ -269,13 +267,5 @@ def outputs():
     return {"cells/arccap_bridge.sch": bridge(), "cells/arccap_finedac.sch": finedac()}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the CDAC array schematics.")
-    parser.add_argument("--out", type=pathlib.Path, default=ROOT,
-                        help="folder that receives cells/ (default: the repository)")
-    write(outputs(), parser.parse_args(argv).out)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(generated.main(outputs, "Write the CDAC array schematics."))

@@ -3,11 +3,10 @@
 # gen_convert_deck.py  --  writes the converter bench deck
 # =============================================================================
 
-import argparse
-import pathlib
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+import generated
+
 
 # label, sensor value; every run carries its own 0 and 500 fF calibration points
 SPECIFIED = [
@@ -153,18 +152,5 @@ def outputs():
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the converter bench decks.")
-    parser.add_argument("--out", type=pathlib.Path, default=ROOT,
-                        help="folder that receives benches/ (default: the repository)")
-    root = parser.parse_args(argv).out
-    for path, body in outputs().items():
-        target = root / path
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_bytes(body.encode())
-        print(f"wrote {target}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(generated.main(outputs, "Write the converter bench decks."))

@@ -8,14 +8,12 @@ Every device is one row of a table below, with the reason for its size; the
 row order is the netlist order. Run from anywhere.
 """
 
-import argparse
 import collections
-import pathlib
 import sys
 
-from xschem_writer import Sheet, pins, write
+import generated
+from xschem_writer import Sheet, pins
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = "tools/gen_leaves.py"
 
 Device = collections.namedtuple("Device", "kind name model nets size reason at")
@@ -244,13 +242,5 @@ def outputs():
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the leaf cell schematics.")
-    parser.add_argument("--out", type=pathlib.Path, default=ROOT,
-                        help="folder that receives cells/ (default: the repository)")
-    write(outputs(), parser.parse_args(argv).out)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(generated.main(outputs, "Write the leaf cell schematics."))

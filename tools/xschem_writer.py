@@ -69,15 +69,3 @@ class Sheet:
 def pins(sheet, ports, x, y, pitch=30):
     for index, (kind, net) in enumerate(ports):
         sheet.pin(kind, x, y + pitch * index, net, index + 1)
-
-
-# ---------------------------------------------------------------- output
-
-def write(outputs, root):
-    """Write {relative path: text} under root, byte for byte."""
-    root = pathlib.Path(root)
-    for path, body in outputs.items():
-        target = root / path
-        target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_bytes(body.encode())
-        print(f"wrote {target}")

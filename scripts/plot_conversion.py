@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+# =============================================================================
+# plot_conversion.py  --  waveform plot of one typical conversion
+# =============================================================================
+
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+import typical_conversion as typical
+
+NODES = ["xu_250.sense", "xu_250.xcore.res", "xu_250.xcore.top", "xu_250.vref",
+         "xu_250.a_cmpclk", "xu_250.a_smp"]
+LABELS = ["SENSE", "RES", "TOP", "VREF", "CMPCLK", "SMP"]
+
+
+def plot_deck(deck_text):
+    probes = " ".join(f"v({node})" for node in NODES)
+    return deck_text.replace("\nrun\n", f"\nsave {probes}\nrun\nwrdata waves.txt {probes}\n", 1)
+
+
+def main():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = typical.ROOT / "build" / "plot"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = typical.compose((typical.ROOT / "benches" / "typical.sp").read_text())
+    (folder / "run.sp").write_text(plot_deck(deck))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not (folder / "waves.txt").exists():
+        print(f"plot_conversion: the run failed; see {folder}/run.log", file=sys.stderr)
+        return 1
+
+    data = np.loadtxt(folder / "waves.txt")
+    time_us = data[:, 0] * 1e6
+    waves = {label: data[:, 2 * k + 1] for k, label in enumerate(LABELS)}
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 1]})
+    for label in ("RES", "TOP", "SENSE", "VREF"):
+        upper.plot(time_us, waves[label], linewidth=0.9, label=label)
+    upper.set_ylabel("V")
+    upper.set_ylim(-0.1, 1.9)
+    upper.legend(loc="upper right", ncol=4, fontsize=8)
+    upper.set_title("250 fF conversion at tt, transistor schematic (benches/typical.sp)", fontsize=9)
+    lower.plot(time_us, waves["CMPCLK"], linewidth=0.8, label="CMPCLK")
+    lower.plot(time_us, waves["SMP"] * 0.5, linewidth=0.8, label="SMP / 2")
+    lower.set_xlabel("time (us)")
+    lower.legend(loc="upper right", ncol=2, fontsize=8)
+    figure.tight_layout()
+    target = typical.ROOT / "doc" / "conversion_250ff.png"
+    figure.savefig(target, dpi=110)
+    print(f"wrote {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
