@@ -40,19 +40,48 @@ in arccap_core, and the comparator output returns through one.
 The table below gives the figures of the specification and of the project's
 own rows. Every figure comes from the transistor schematic with estimated wire
 loads (nothing is drawn yet), simulated by `signoff run signoff/arccap.toml`
-with the bench named in the row. An empty cell is a corner that the row does
-not cover. Rows that are not met, and parts not built yet, are listed in
-signoff/pending.
+with the bench named in the row. Errors are magnitudes after two-point
+calibration at 0 and 500 fF. An empty cell is a corner that the row does not
+cover, and a figure in parentheses was printed at a corner that its row does
+not judge. Rows that are not met, and parts not built yet, are listed in
+signoff/pending, which CI prints.
 
 | Row | Bench | Limit | tt | slow | fast |
 |-----|-------|-------|----|------|------|
-RESULTS_TABLE
+| error_40 | convert | at most 0.2 fF | 0.025 | 0.046 | 0.023 |
+| error_250 | convert | at most 0.2 fF | 0.040 | 0.048 | 0.000 |
+| error_480 | convert | at most 0.2 fF | 0.013 | 0.119 | 0.044 |
+| function_typical | convert | at most 0.2 fF | 0.040 |  |  |
+| function_range | convert | at least 2 fF | 15.2 | 17.9 | 12.9 |
+| conversion_time | convert | at most 24 us | 18.5 | 18.5 | 18.5 |
+| power | convert | at most 0.65 mW | 0.434 |  |  |
+| amp_phase_margin | amp_loop | at least 55 deg | 89.4 | 89.7 | 89.4 |
+| amp_reset_stability | amp_loop | at least 45 deg | 72.0 | 54.6 | 68.4 |
+| amp_settling | amp_step | at most 1.8 us | 1.14 | 0.94 | 1.39 |
+| noise (85 C, estimate) | noise | at most 0.15 fF rms | 0.130 | 0.121 | 0.133 |
+| model_inl, model_enob | model | 0.4 fF, 9.3 bits | not built | not built | not built |
+| model_agreement | agree | at most 0.15 fF | not built | not built | not built |
+| sequencer_bench, sequencer_reset | sequencer, reset | 0 failures, 0 unknown | not built |  |  |
+| flow and slack rows | flow | 0 violations, slack 0 ns | not built |  |  |
+| band_208 (project) | convert_cases | at most 0.2 fF | 0.037 | (0.035) | (0.062) |
+| band_258 (project) | convert_cases | at most 0.2 fF | 0.042 | (0.074) | (0.040) |
+| saturation_recovery (project) | convert_cases | at most 0.2 fF | 0.043 | 0.041 | 0.028 |
+| plate_edges (project) | arrays | at most 5 ns | 1.86 | 2.41 | 1.55 |
+| comparator_decision (project) | comparator | at most 20 ns | 1.13 | 1.59 | 0.98 |
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high)
 and fast (ff, 1.9 V, 85 C, res and cap low). The noise row runs at 85 C at
 every corner and is an estimate from .noise, as ngspice has no periodic noise
-analysis. A single transistor conversion takes about 45 s of CPU, and a
-converter bench of five conversions about CONVERT_CPU min.
+analysis. A single transistor conversion (`make`) takes about 45 s of CPU. A
+converter bench runs five conversions in one ngspice process, whose shared
+time steps make it take about 10.5 min of CPU, or 2.1 min a conversion.
+
+The figure below shows one conversion of a 250 fF sensor at tt, from the
+transistor schematic (benches/typical.sp, drawn by `make plot`). RES and TOP
+rail during the early coarse trials, SMP opens 2 us after the final coarse
+code, and the eight fine decisions bring TOP back to VREF.
+
+![One conversion at tt](doc/conversion_250ff.png)
 
 ## 3. Use
 
@@ -64,6 +93,7 @@ tools below:
 | `make` | Netlists the schematics, builds the sequencer, converts a 250 fF sensor at tt and prints the code and the capacitance. |
 | `make check` | Runs the tests: calibration and code scripts, generators against committed files, and the sequencer's self-checking Icarus testbench. |
 | `make signoff` | Runs the sign-off, as CI does after `make check`. |
+| `make plot` | Redraws doc/conversion_250ff.png from a typical conversion. |
 
 The tools needed are ngspice 45 with the Icarus shim for d_cosim, Icarus
 Verilog, xschem with the kit's xschemrc, Python 3 with numpy, scipy and
