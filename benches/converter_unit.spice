@@ -41,6 +41,8 @@ cexc    exc_pin gnd   1p
 
 * ---------------------------------------------------------------- bench reference and bias
 
+* The bias current is drawn from the converter's own supply, so the bench's
+* power figure counts it. The reference has a source of its own.
 vref    vref_source gnd 0.9
 rref    vref_source vref 1k
 ibias   vsup ibias 10u

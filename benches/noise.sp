@@ -4,6 +4,9 @@ noise -- input-referred noise of the residue amplifier from .noise
 * =============================================================================
 
 .option num_threads=1
+
+* KLU gives wrong .noise results, so the sparse solver is used
+.option sparse
 .include $ROOT/cells/arccap_resamp.spice
 .include $ROOT/cells/arccap_wires.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -8,6 +8,8 @@ and its fix. Figures are from the schematic at the corner named.
 1. Residue amplifier
 ====================
 
+The op-amp, its bias and the reset network failed as follows on the way to their first cut.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
@@ -46,6 +48,8 @@ and its fix. Figures are from the schematic at the corner named.
 2. Capacitor arrays
 ===================
 
+The coarse and fine CDAC failed as follows.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
@@ -66,6 +70,8 @@ and its fix. Figures are from the schematic at the corner named.
 
 3. Comparator
 =============
+
+The StrongARM comparator failed as follows.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +95,8 @@ and its fix. Figures are from the schematic at the corner named.
 4. Sequencer and converter benches
 ==================================
 
+The sequencer, its co-simulation and the converter benches failed as follows.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 35 35
@@ -108,9 +116,15 @@ and its fix. Figures are from the schematic at the corner named.
        simulation has already run".
      - Icarus runs one simulation a process.
      - One bank module holds every sequencer of a run.
-   * - The code read back as zero.
+   * - The bench could read neither the code nor DONE.
      - The ngspice control language took ``>`` as a redirection.
      - Comparisons are written with ``gt``.
+   * - The calibration script took the bench's ``done_time`` measure for a
+       converter named ``time``.
+     - Per-converter lines and ngspice's own measure lines shared their
+       prefixes.
+     - Every per-converter line starts with ``converter_`` and the script
+       reads only that form.
    * - Sequencer testbench checks failed at falling edges.
      - The checks raced the non-blocking updates of the same edge.
      - Checks are made 1 ns after the edge.

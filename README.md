@@ -74,7 +74,10 @@ and fast (ff, 1.9 V, 85 C, res and cap low). The noise row runs at 85 C at
 every corner and is an estimate from .noise, as ngspice has no periodic noise
 analysis. A single transistor conversion (`make`) takes about 45 s of CPU. A
 converter bench runs five conversions in one ngspice process, whose shared
-time steps make it take about 10.5 min of CPU, or 2.1 min a conversion.
+time steps make it take about 10.5 min of CPU, or 2.1 min a conversion. The
+whole of CI (`.ci/run` on a clean clone: set-up, `make check` and the sign-off
+run with its planted fault) took 12.2 min on 8 cores, of which the sign-off's
+simulations took 11.5 min.
 
 The figure below shows one conversion of a 250 fF sensor at tt, from the
 transistor schematic (benches/typical.sp, drawn by `make plot`). RES and TOP
@@ -102,6 +105,8 @@ SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every
 failing item is on the pending list.
 
 ## 4. Repository
+
+The repository is laid out as follows.
 
 | Folder | Contents |
 |--------|----------|
