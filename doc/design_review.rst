@@ -100,17 +100,20 @@ A second reading of the plan raised two more cases. They are held as follows.
        RES to the 0 V rail and trial 48 must recover past VREF within 500 ns.
        Saturation recovery and slewing can leave the bit wrongly kept and F
        clipped, about 0.4 fF of error.
-     - None needed on this op-amp, which slews at 31 to 38 V/us in
-       amplification against the 5 V/us of the case and recovers from the
-       rail within the 500 ns. The 18-cycle schedule is kept. The sequencer
+     - None needed on this op-amp. Its slew rate with MIL low was 31 to
+       38 V/us in the op-amp's scratch transient runs (not a bench of the
+       project), against the 5 V/us of the case, and the conversion below
+       shows the recovery within the 500 ns. The 18-cycle schedule is kept. The sequencer
        has a parameter (SETTLE_CYCLES) for one extra cycle before each of the
        second to fifth coarse decisions (22 cycles), tested in its Icarus
        bench.
      - Row ``saturation_recovery``: a sensor of 46.45 Cu of the corner in the
        convert_cases bench (384.0 fF at fast, 470.3 fF at tt), within 0.2 fF
        after calibration at every corner. The first schematic runs read
-       0.043 (tt), 0.041 (slow) and 0.028 fF (fast), with D = 47 and no OVER
-       at fast.
+       0.043 (tt), 0.041 (slow) and 0.028 fF (fast), with no OVER. A
+       single-converter run at fast outside CI, on the same sensor, ended the
+       coarse search at D = 47 with F = 128, so trial 48 was dropped as it
+       should be.
    * - S2
      - serious
      - A calibration started from a sensor value that puts F1 at 128 clips F2

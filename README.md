@@ -76,8 +76,8 @@ analysis. A single transistor conversion (`make`) takes about 45 s of CPU. A
 converter bench runs five conversions in one ngspice process, whose shared
 time steps make it take about 10.5 min of CPU, or 2.1 min a conversion. The
 whole of CI (`.ci/run` on a clean clone: set-up, `make check` and the sign-off
-run with its planted fault) took 12.2 min on 8 cores, of which the sign-off's
-simulations took 11.5 min.
+run with its planted fault) took 10.5 min on 8 cores, of which the sign-off's
+simulations took 9.8 min.
 
 The figure below shows one conversion of a 250 fF sensor at tt, from the
 transistor schematic (benches/typical.sp, drawn by `make plot`). RES and TOP
