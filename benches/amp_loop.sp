@@ -51,11 +51,10 @@ XBRIDGE SENSE EXC VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS VDD VDD VS
 * Residue amplifier opened at the op-amp output
 * -----------------------------------------------------------------------------
 
-* The network and op-amp are the two halves of arccap_resamp, so the loop can
-* be opened at the op-amp output. LHOLD closes the loop at DC only, which gives
-* the amplification phase its reset operating point.
-XNETWORK SENSE RES VREF RST VDD VSS arccap_resamp_network
-XAMP     VREF SENSE AOUT MIL VBN VBNC VDD VSS arccap_opamp
+* The loop opens between the op-amp output AOUT and the feedback side RES.
+* LHOLD closes the loop at DC only, which gives the amplification phase its
+* reset operating point.
+XRESAMP SENSE RES AOUT VREF RST MIL VBN VBNC VDD VSS arccap_resamp
 VINJ     RES    AOUT   dc 0 ac 0
 IINJ     VSS    AOUT   dc 0 ac 0
 LHOLD    RES    SENSE  1e12

@@ -63,7 +63,7 @@ XCSTEP2 SENSE STEP sky130_fd_pr__cap_mim_m3_1 W=2.1 L=2.1 MF=1 m=1
 * Residue amplifier, fine CDAC at code 128, comparator input
 * -----------------------------------------------------------------------------
 
-XRESAMP SENSE RES VREF RST MIL VBN VBNC VDD VSS arccap_resamp
+XRESAMP SENSE RES RES VREF RST MIL VBN VBNC VDD VSS arccap_resamp
 XFINE   RES TOP SMP VDD VSS VSS VSS VSS VSS VSS VSS VDD VSS arccap_finedac
 XCOMP   TOP VREF VSS CMPOUT VDD VSS arccap_comparator
 XWIRES  SENSE RES TOP VREF EXC CMPOUT VSS arccap_wires

@@ -58,7 +58,7 @@ XBRIDGE SENSE EXC VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS VDD VDD VS
 
 * LHOLD gives the amplification phase its reset operating point and is open
 * above 1 Hz. IPROBE measures C2 through the virtual ground.
-XRESAMP SENSE RES VREF RST MIL VBN VBNC VDD VSS arccap_resamp
+XRESAMP SENSE RES RES VREF RST MIL VBN VBNC VDD VSS arccap_resamp
 LHOLD   RES    SENSE  1e12
 IPROBE  VSS    SENSE  dc 0 ac 0
 XFINE   RES TOP SMP VDD VSS VSS VSS VSS VSS VSS VSS VDD VSS arccap_finedac

@@ -12,7 +12,7 @@
 
 xbridge  SENSE EXC excite_b t_6_b t_5_b t_4_b t_3_b t_2_b t_1_b t_0_b b_2_b b_1_b b_0_b
 + half_b calup_b caldn_b VDD VSS arccap_bridge
-xresamp  SENSE RES VREF rst_b mil_b vbn vbnc VDD VSS arccap_resamp
+xresamp  SENSE RES RES VREF rst_b mil_b vbn vbnc VDD VSS arccap_resamp
 xfinedac RES TOP smp_b f_7_b f_6_b f_5_b f_4_b f_3_b f_2_b f_1_b f_0_b VDD VSS arccap_finedac
 xcomp    TOP VREF cmpclk_b cmp_raw VDD VSS arccap_comparator
 xbias    IBIAS vbn vbnc VDD VSS arccap_bias

@@ -57,7 +57,9 @@ CWIREMID   MID   VSS 2f
 * Residue amplifier
 * -----------------------------------------------------------------------------
 
-.subckt arccap_resamp SENSE RES VREF RST MIL VBN VBNC VDD VSS
+* The op-amp output OUT and the feedback side RES are separate ports, joined
+* by the level above, so that a bench can open the loop between them.
+.subckt arccap_resamp SENSE RES OUT VREF RST MIL VBN VBNC VDD VSS
 XNETWORK SENSE RES VREF RST VDD VSS arccap_resamp_network
-XAMP     VREF SENSE RES MIL VBN VBNC VDD VSS arccap_opamp
+XAMP     VREF SENSE OUT MIL VBN VBNC VDD VSS arccap_opamp
 .ends arccap_resamp
