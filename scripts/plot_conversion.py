@@ -3,22 +3,13 @@
 # plot_conversion.py  --  waveform plot of one typical conversion
 # =============================================================================
 
-import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
 import typical_conversion as typical
 
-NODES = ["xu_250.sense", "xu_250.xcore.res", "xu_250.xcore.top", "xu_250.vref",
-         "xu_250.a_cmpclk", "xu_250.a_smp"]
 LABELS = ["SENSE", "RES", "TOP", "VREF", "CMPCLK", "SMP"]
-
-
-def plot_deck(deck_text):
-    probes = " ".join(f"v({node})" for node in NODES)
-    return deck_text.replace("\nrun\n", f"\nsave {probes}\nrun\nwrdata waves.txt {probes}\n", 1)
 
 
 def main():
@@ -27,13 +18,12 @@ def main():
     import matplotlib.pyplot as plt
 
     folder = typical.ROOT / "build" / "plot"
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = typical.compose((typical.ROOT / "benches" / "typical.sp").read_text())
-    (folder / "run.sp").write_text(plot_deck(deck))
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not (folder / "waves.txt").exists():
-        print(f"plot_conversion: the run failed; see {folder}/run.log", file=sys.stderr)
+    leaves = [typical.ROOT / "build" / "xschem" / f"{leaf}.spice" for leaf in typical.LEAVES]
+    typical.convert_run.prepare(folder, typical.header(), leaves, 250)
+    try:
+        typical.convert_run.simulate(folder)
+    except typical.convert_run.ConversionError as error:
+        print(f"plot_conversion: {error}", file=sys.stderr)
         return 1
 
     data = np.loadtxt(folder / "waves.txt")
@@ -47,7 +37,7 @@ def main():
     upper.set_ylabel("V")
     upper.set_ylim(-0.1, 1.9)
     upper.legend(loc="upper right", ncol=4, fontsize=8)
-    upper.set_title("250 fF conversion at tt, transistor schematic (benches/typical.sp)", fontsize=9)
+    upper.set_title("250 fF conversion at tt, transistor schematic (benches/convert_one.sp)", fontsize=9)
     lower.plot(time_us, waves["CMPCLK"], linewidth=0.8, label="CMPCLK")
     lower.plot(time_us, waves["SMP"] * 0.5, linewidth=0.8, label="SMP / 2")
     lower.set_xlabel("time (us)")
