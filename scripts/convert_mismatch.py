@@ -2,7 +2,10 @@
 # =============================================================================
 # convert_mismatch.py  --  calibrated errors of one converter under mismatch
 # =============================================================================
-"""Command bench: one mismatch draw, five conversions, one calibration.
+"""Command bench: one mismatch draw, a set of conversions, one calibration.
+
+The sensor values in fF are the arguments (0 40 250 480 500 by default), and
+must hold 0 and 500, the calibration points.
 
 Every conversion runs as its own ngspice process on the same netlist and
 seed, so each process gets the same mismatch draw whatever its sensor value.
@@ -36,10 +39,11 @@ def check_draws(results):
 
 def figures(results):
     spread = check_draws(results)
+    low = min(results)
     table = {str(label): {field: results[label][field] for field in convert_figures.FIELDS}
              for label in results}
     calibrated = convert_figures.calibrate(convert_figures.converters(table))
-    calibrated["offset_uv"] = results[SENSORS_FF[0]]["offset_uv"]
+    calibrated["offset_uv"] = results[low]["offset_uv"]
     calibrated["offset_spread_uv"] = spread
     return calibrated
 
@@ -51,7 +55,12 @@ def convert(folder, sensor_ff):
     return convert_run.simulate(run_folder)
 
 
-def main():
+def main(argv):
+    try:
+        sensors = [int(text) for text in argv[1:]] or list(SENSORS_FF)
+    except ValueError:
+        print(f"convert_mismatch: sensor values are whole fF: {argv[1:]}", file=sys.stderr)
+        return 1
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -59,9 +68,9 @@ def main():
         print(f"convert_mismatch: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        with ThreadPoolExecutor(len(SENSORS_FF)) as pool:
-            runs = pool.map(lambda sensor: convert(folder, sensor), SENSORS_FF)
-            results = dict(zip(SENSORS_FF, runs))
+        with ThreadPoolExecutor(len(sensors)) as pool:
+            runs = pool.map(lambda sensor: convert(folder, sensor), sensors)
+            results = dict(zip(sensors, runs))
         calibrated = figures(results)
     except (convert_run.ConversionError, convert_figures.BenchLogError) as error:
         print(f"convert_mismatch: {error}", file=sys.stderr)
@@ -72,4 +81,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -61,5 +61,10 @@ def test_missing_calibration_point_fails():
 
 def test_missing_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert cm.main() == 1
+    assert cm.main(["convert_mismatch.py"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_garbled_sensor_list_fails(capsys):
+    assert cm.main(["convert_mismatch.py", "0", "25O", "500"]) == 1
+    assert "whole fF" in capsys.readouterr().err
