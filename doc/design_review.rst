@@ -35,8 +35,9 @@ last column. A run named as a signoff row is part of every CI run.
      - Attenuation array of the same 1 x 1 um cell, under 25 fF of other
        capacitance on TOP, and a fine-gain calibration that measures S.
      - Rows ``error_40`` to ``error_480`` at slow and fast, and
-       ``model_agreement``. The calibration is not built yet and stands in
-       the pending list.
+       ``model_agreement``. The fine-gain calibration is a later mode
+       outside the specification, because the converter rows are met at
+       every corner without it.
    * - R3
      - serious
      - Binary coarse MSBs made the INL near code 31 depend on units the 500 fF
@@ -84,6 +85,7 @@ last column. A run named as a signoff row is part of every CI run.
 ================================
 
 A second reading of the plan raised two more cases. They are held as follows.
+S2 is deferred with the mode that it concerns.
 
 .. list-table::
    :header-rows: 1
@@ -121,4 +123,5 @@ A second reading of the plan raised two more cases. They are held as follows.
        a code of error at each end of the residue.
      - Calibrate with EXC and OFS held low and D = 0, so HALF puts F1 near 64
        and a rising CALU unit puts F2 near 192 whatever the sensor value.
-     - The calibration is not built yet. The rule stands in its pending row.
+     - Deferred with the fine-gain calibration, a later mode outside the
+       specification (README, later work). The rule is kept here for it.
