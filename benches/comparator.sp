@@ -4,7 +4,6 @@ comparator bench: decision time, sense and kickback at 1 mV
 * =============================================================================
 
 .option num_threads=1
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * ---------------------------------------------------------------- supplies
 
@@ -48,34 +47,69 @@ Ctop   top vss 1.35p
 Xkick  top ref clk kickout vdd vss arccap_comparator
 Xkload kickout vss vss vdd vdd kickbuf sky130_fd_sc_hd__buf_2
 
-.tran 0.1n 3000n
-
 * ---------------------------------------------------------------- figures
 
-.meas tran t_clk_pos  when v(clk)='vdd/2' rise=2
-.meas tran t_out_pos  when v(out)='vdd/2' rise=1 td=1400n
-.meas tran t_clk_neg  when v(clk)='vdd/2' rise=3
-.meas tran t_out_neg  when v(out)='vdd/2' fall=1 td=2400n
-.meas tran out_pos    find v(out) at=1900n
-.meas tran out_neg    find v(out) at=2900n
+.control
+set num_threads=1
+save v(clk) v(out) v(top) v(vdd) v(xdut.xp) @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
+tran 0.1n 3000n
 
-.meas tran top_before find v(top) at=1490n
-.meas tran top_high   max  v(top) from=1490n to=1900n
-.meas tran top_low    min  v(top) from=1490n to=1900n
+let supply = -1
+meas tran supply find v(vdd) at=100n
+let half = supply/2
 
-.meas tran decision_ns  param='max(t_out_pos - t_clk_pos, t_out_neg - t_clk_neg) * 1e9'
-.meas tran sense_pos_ok param='out_pos > vdd/2 ? 1 : 0'
-.meas tran sense_neg_ok param='out_neg < vdd/2 ? 1 : 0'
-.meas tran kickback_mv  param='max(top_high - top_before, top_before - top_low) * 1e3'
+* Clock edges start at 1 s and outputs at -1 s, so that a failed measure on
+* either side gives a negative decision time, which measure_slowest refuses.
+let t_clk_pos = 1
+let t_out_pos = -1
+let t_clk_neg = 1
+let t_out_neg = -1
+meas tran t_clk_pos when v(clk)=$&half rise=2
+meas tran t_out_pos when v(out)=$&half rise=1 td=1400n
+meas tran t_clk_neg when v(clk)=$&half rise=3
+meas tran t_out_neg when v(out)=$&half fall=1 td=2400n
+let decision_pos = t_out_pos - t_clk_pos
+let decision_neg = t_out_neg - t_clk_neg
+compose slowest_times values $&decision_pos $&decision_neg
+.include $ROOT/benches/measure_slowest.inc
+let decision_ns = slowest_time*1e9
 
+* sense of the +1 and -1 mV decisions
+let out_pos = -1
+let out_neg = -1
+meas tran out_pos find v(out) at=1900n
+meas tran out_neg find v(out) at=2900n
+let sense_pos_ok = out_pos gt half
+let sense_neg_ok = (out_neg lt half)*(out_neg ge 0)
 
-* integration-phase noise estimate, 4kT gamma / (gm Tint) with gamma = 1 at 27 C:
-* ngspice devices are silent in transient, so this is a hand model fed with
-* the input pair's gm halfway and the time for xp to fall 0.4 V from VDD
-.save all @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
-.meas tran t_int_end  when v(xdut.xp)='vdd - 0.4' fall=1 td=1400n
-.meas tran t_int_ns   param='(t_int_end - t_clk_pos) * 1e9'
-.meas tran gm_pair    find @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm] when v(xdut.xp)='vdd - 0.2' fall=1 td=1400n
-.meas tran noise_mv   param='sqrt(4 * 1.380649e-23 * 300.15 / (gm_pair * t_int_ns * 1e-9)) * 1e3'
+* kickback on the floating top plate
+let top_before = -1
+let top_high = -1
+let top_low = 1e30
+meas tran top_before find v(top) at=1490n
+meas tran top_high max v(top) from=1490n to=1900n
+meas tran top_low min v(top) from=1490n to=1900n
+let kickback_mv = 1e3*max(top_high - top_before, top_before - top_low)
+
+* integration noise at this temperature
+let comparator_clock = v(clk)
+let comparator_latch = v(xdut.xp)
+let comparator_gm = @m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]
+let comparator_supply = supply
+let comparator_celsius = $temp
+let comparator_after = 1400n
+.include $ROOT/benches/measure_comparator_noise.inc
+let t_int_ns = comparator_integration*1e9
+let gm_pair = comparator_pair_gm
+let noise_mv = comparator_noise*1e3
+
+echo decision_ns = $&decision_ns
+echo sense_pos_ok = $&sense_pos_ok
+echo sense_neg_ok = $&sense_neg_ok
+echo kickback_mv = $&kickback_mv
+echo t_int_ns = $&t_int_ns
+echo gm_pair = $&gm_pair
+echo noise_mv = $&noise_mv
+.endc
 
 .end

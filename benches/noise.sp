@@ -7,53 +7,26 @@ noise -- input-referred noise of the residue amplifier from .noise
 
 * KLU gives wrong .noise results, so the sparse solver is used
 .option sparse
-.include $ROOT/cells/arccap_resamp.spice
 .include $ROOT/cells/arccap_wires.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param rst=0 mil=0 smp=1 refnoisy=0
+.param rst=0 mil=0 smp=1
+
+.include $ROOT/benches/amp_fixture.inc
 
 * -----------------------------------------------------------------------------
-* Supplies, bias and reference
+* Bench reference and phase controls
 * -----------------------------------------------------------------------------
 
-VDD     VDD    0      {vdd}
-VSS     VSS    0      0
-IBENCH  VDD    IBIAS  10u
-XBIAS   IBIAS VBN VBNC VDD VSS arccap_bias
-
-* bench reference through 1 kohm onto 20 pF of MIM, as in the core
 * RREF is made silent while the amplifier terms are taken, so that VREF noise
 * is counted once, in its own term
+.param refnoisy=0
 VREFIN  VREFIN VSS    dc 0.9 ac 1
-RREF    VREFIN VREF   1k noisy={refnoisy}
-XCREF0  VREF VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-XCREF1  VREF VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-XCREF2  VREF VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-XCREF3  VREF VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-
-* -----------------------------------------------------------------------------
-* Phase controls through the interface buffers
-* -----------------------------------------------------------------------------
-
 VRST    RSTIN  VSS    {rst*vdd}
 VMIL    MILIN  VSS    {mil*vdd}
 VSMP    SMPIN  VSS    {smp*vdd}
-XBUFRST RSTIN VSS VSS VDD VDD RST sky130_fd_sc_hd__buf_2
-XBUFMIL MILIN VSS VSS VDD VDD MIL sky130_fd_sc_hd__buf_2
-XBUFSMP SMPIN VSS VSS VDD VDD SMP sky130_fd_sc_hd__buf_2
 
 * -----------------------------------------------------------------------------
-* Summing node: sensor, pad parasitic, coarse CDAC in its reset state
-* -----------------------------------------------------------------------------
-
-CSENSOR EXC    SENSE  500f
-CPAD    SENSE  VSS    1p
-CEXC    EXC    VSS    1p
-XBRIDGE SENSE EXC VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS VDD VDD VSS arccap_bridge
-
-* -----------------------------------------------------------------------------
-* Residue amplifier, fine CDAC at code 128, comparator input
+* Residue amplifier
 * -----------------------------------------------------------------------------
 
 * LHOLD gives the amplification phase its reset operating point and is open
@@ -61,9 +34,27 @@ XBRIDGE SENSE EXC VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS VDD VDD VS
 XRESAMP SENSE RES RES VREF RST MIL VBN VBNC VDD VSS arccap_resamp
 LHOLD   RES    SENSE  1e12
 IPROBE  VSS    SENSE  dc 0 ac 0
-XFINE   RES TOP SMP VDD VSS VSS VSS VSS VSS VSS VSS VDD VSS arccap_finedac
-XCOMP   TOP VREF VSS CMPOUT VDD VSS arccap_comparator
-XWIRES  SENSE RES TOP VREF EXC CMPOUT VSS arccap_wires
+
+* -----------------------------------------------------------------------------
+* Comparator decision for its noise estimate
+* -----------------------------------------------------------------------------
+
+* A second comparator decides 1 mV at 100 ns, its clock through a buffer as
+* CMPCLK arrives in the core and both inputs on the top plate's 1.35 pF
+* through 1 kohm. It is held in reset in the .noise runs and stays apart
+* from the amplifier.
+VNCLK   NCLKIN  VSS   pulse(0 {vdd} 100n 2n 2n 498n 1u)
+RNCLK   NCLKIN  NCLKB 50
+CNCLK   NCLKB   VSS   2p
+XNBUF   NCLKB VSS VSS VDD VDD NCLK sky130_fd_sc_hd__buf_2
+VNINP   NINPIN  VSS   0.901
+RNINP   NINPIN  NINP  1k
+CNINP   NINP    VSS   1.35p
+VNINN   NININ   VSS   0.9
+RNINN   NININ   NINN  1k
+CNINN   NINN    VSS   1.35p
+XNCOMP  NINP NINN NCLK NOUT VDD VSS arccap_comparator
+XNLOAD  NOUT VSS VSS VDD VDD NOUTB sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
@@ -112,28 +103,49 @@ noise v(vref) vrefin dec 20 1e4 1e10
 let vref = onoise_total
 set vref = $&vref
 
-* input referral: charge on SENSE over VDD
-let resetff = $vreset*$csense/$supply*1e15
-let ampff = $vamp*$ctwo/$supply*1e15
-let compff = 0.5e-3*$ctwo/$supply*1e15
-let vrefff = sqrt(2)*$vref*$csense/$supply*1e15
-let totalff = sqrt(resetff^2 + ampff^2 + compff^2 + vrefff^2)
+* comparator: integration noise at this temperature
+save v(nclk) v(xncomp.xp) @m.xncomp.xm1.msky130_fd_pr__nfet_01v8[gm]
+tran 0.1n 150n
+let comparator_clock = v(nclk)
+let comparator_latch = v(xncomp.xp)
+let comparator_gm = @m.xncomp.xm1.msky130_fd_pr__nfet_01v8[gm]
+let comparator_supply = $supply
+let comparator_celsius = $temp
+let comparator_after = 50n
+.include $ROOT/benches/measure_comparator_noise.inc
+
+* input referral
+let referral_supply = $supply
+let referral_feedback = $ctwo
+let referral_summing = $csense
+let referral_reset = $vreset
+let referral_amplifier = $vamp
+let referral_comparator = comparator_noise
+let referral_reference = $vref
+.include $ROOT/benches/measure_noise_referral.inc
+
 let c2ff = $ctwo*1e15
 let csenseff = $csense*1e15
 let vresetuv = $vreset*1e6
 let vampuv = $vamp*1e6
 let vrefuv = $vref*1e6
+let compuv = comparator_noise*1e6
+let compgmus = comparator_pair_gm*1e6
+let compns = comparator_integration*1e9
 echo c2_ff = $&c2ff
 echo csense_ff = $&csenseff
 echo sense_reset_uv_rms = $&vresetuv
 echo top_amplification_uv_rms = $&vampuv
 echo vref_uv_rms = $&vrefuv
-echo reset_frozen_ff_rms = $&resetff
-echo amplification_sampling_ff_rms = $&ampff
-echo comparator_budget_ff_rms = $&compff
-echo vref_twice_ff_rms = $&vrefff
-echo input_ff_rms is an estimate from .noise at 10 kHz to 10 GHz: reset phase on SENSE, amplification phase at TOP, VREF 1 kohm on 20 pF sampled twice, comparator term from its 0.5 mV rms budget referred through C2
-echo input_ff_rms = $&totalff
+echo comparator_gm_us = $&compgmus
+echo comparator_integration_ns = $&compns
+echo comparator_uv_rms = $&compuv
+echo reset_frozen_ff_rms = $&referral_reset_ff
+echo amplification_sampling_ff_rms = $&referral_amplifier_ff
+echo comparator_ff_rms = $&referral_comparator_ff
+echo vref_twice_ff_rms = $&referral_reference_ff
+echo input_ff_rms is an estimate from .noise at 10 kHz to 10 GHz: reset phase on SENSE, amplification phase at TOP, VREF 1 kohm on 20 pF sampled twice, and the comparator's integration noise 4kT/(gm*Tint) from a transient at this temperature, referred through C2
+echo input_ff_rms = $&referral_total_ff
 .endc
 
 .end

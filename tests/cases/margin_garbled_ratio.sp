@@ -1,0 +1,26 @@
+margin_garbled_ratio -- phase margin given a scalar for a sweep
+* =============================================================================
+* margin_garbled_ratio.sp  --  phase margin with a scalar ratio
+* =============================================================================
+
+.include $ROOT/tests/cases/margin_loop.cir
+
+.control
+set num_threads=1
+alter @vinj[acmag]=1
+alter @iinj[acmag]=0
+ac dec 40 10 1e10
+alter @vinj[acmag]=0
+alter @iinj[acmag]=1
+ac dec 40 10 1e10
+
+let margin_voltage_ratio = 1000
+let margin_load = -ac2.i(vinj)
+let margin_current_ratio = -(margin_load - 1)/margin_load
+.include $ROOT/benches/measure_phase_margin.inc
+let crossover_khz = margin_crossover/1e3
+echo crossover_khz = $&crossover_khz
+echo margin_deg = $&margin_deg
+.endc
+
+.end
