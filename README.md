@@ -88,21 +88,29 @@ code, and the eight fine decisions bring TOP back to VREF.
 
 ## 3. Use
 
-Two commands do all set-up on a fresh machine with the SKY130 kit and the
-tools below:
+Two commands do all set-up on a fresh machine and need nothing but the
+tools listed below.
 
 | Command | Action |
 |---------|--------|
 | `make` | Netlists the schematics, builds the sequencer, converts a 250 fF sensor at tt and prints the code and the capacitance. |
-| `make check` | Runs the tests: calibration and code scripts, generators against committed files, and the sequencer's self-checking Icarus testbench. |
-| `make signoff` | Runs the sign-off, as CI does after `make check`. |
+| `make check` | Runs the tests: the calibration, conversion and measurement scripts, the measurement includes on known-answer decks, and the sequencer's self-checking Icarus testbench. |
+| `make layout` | Draws arccap_resamp in Magic and writes its GDS under build/. |
+| `make signoff` | Runs the sign-off on every configuration in signoff/, as CI does after `make check`. |
 | `make plot` | Redraws doc/conversion_250ff.png from a typical conversion. |
+| `make picture` | Redraws doc/resamp_layout.png from the drawn residue amplifier. |
+| `make crossings` | Runs the block benches at the corner crossings (doc/crossings.rst), outside CI. |
 
-The tools needed are ngspice 45 with the Icarus shim for d_cosim, Icarus
-Verilog, xschem with the kit's xschemrc, Python 3 with numpy, scipy and
-pytest, and `signoff`, the project's sign-off tool. Only a last line of
+`make` needs GNU make, python3 with its venv module (Debian's python3-venv)
+and a reachable Python package index, from which it installs numpy and
+pytest into build/venv (matplotlib too, which only `make plot` uses). It also
+needs the SKY130 kit under PDK_ROOT (/opt/pdk by default) with its xschemrc,
+ngspice 45 with the Icarus shim for d_cosim, Icarus Verilog and xschem.
+`make layout` adds Magic, and the sign-off adds netgen and KLayout, which it
+calls itself. The planted faults need patch. `signoff`, the project's
+sign-off tool, must be installed as a command. Only a last line of
 SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that every
-failing item is on the pending list.
+failing item is on the pending list, which CI prints.
 
 ## 4. Repository
 
@@ -110,11 +118,18 @@ The repository is laid out as follows.
 
 | Folder | Contents |
 |--------|----------|
-| cells/ | xschem leaves (bridge, opamp, finedac, comparator, bias) and SPICE levels above them (resamp, core, wire loads) |
+| cells/ | xschem leaves (bridge, residue amplifier with its op-amp, fine CDAC, comparator, bias) and the SPICE levels above them (core, wire loads) |
+| layout/ | Magic script of the residue amplifier |
 | rtl/ | arccap_sequencer.sv |
-| benches/ | ngspice benches and the d_cosim sequencer bank |
-| scripts/ | measurement and run scripts |
-| tools/ | generators of the schematics and of the converter benches |
-| tests/ | pytest tests, the sequencer testbench and the planted faults |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review findings and design failures |
+| benches/ | ngspice benches, their measurement includes, the d_cosim sequencer bank and the crossing corners |
+| scripts/ | conversion, calibration and plot scripts |
+| tests/ | pytest tests, known-answer decks in tests/cases, the sequencer testbench and the planted faults |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review findings, design failures, crossings and plots |
+
+## 5. Later work
+
+The fine-gain calibration (S measured from CALU step pairs after reset and
+on CAL, applied as 128·(F − 128)/S) is a later mode outside the
+specification, because the converter rows are met at every corner without
+it. The differential sensor configuration and an I2C readout follow it.
