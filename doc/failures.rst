@@ -128,3 +128,43 @@ The sequencer, its co-simulation and the converter benches failed as follows.
    * - Sequencer testbench checks failed at falling edges.
      - The checks raced the non-blocking updates of the same edge.
      - Checks are made 1 ns after the edge.
+
+5. Measurement includes and hand-kept sources
+=============================================
+
+The measurement includes, their known-answer decks and the hand-kept array
+schematics failed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The comparator bench lost ``sense_neg_ok``, and a file named
+       ``half`` appeared in its run folder.
+     - ``<`` and ``>`` in a ``let`` of the control language are output
+       redirections.
+     - Comparisons are written with ``gt``, ``lt`` and ``ge``.
+   * - The noise referral passed a missing input.
+     - A failed ``let v[i] = ...`` keeps the slot's old value, and
+       ``vector(7)`` had left the index in it.
+     - Every slot starts at -1 and is checked.
+   * - Checks for a missing input passed silently.
+     - ``if x <> y`` with ``x`` missing evaluates as false.
+     - Each check is a positive test with an ``else`` branch.
+   * - An include's default parameter overrode the bench's value.
+     - The last ``.param`` of a name wins, and the include's default came
+       after the deck's value.
+     - A bench sets its own ``.param`` after the include, and the test
+       circuits carry no defaults.
+   * - A bus label on the CDAC plates gave nets such as ``plate_t[0]``,
+       which ``let`` rejects.
+     - ngspice reads the brackets as a vector index.
+     - The plate nets keep plain names from comma-separated label lists.
+   * - The arrays bench took 71 s of CPU once SENSE carried the residue
+       amplifier.
+     - Tolerances set for 13 mV steps on an ideal 10 pF stayed in place.
+     - ``reltol=1e-4``, since the steps are now 450 mV at RES. The figures
+       moved by under 0.4 %.
