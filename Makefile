@@ -17,7 +17,7 @@ BANKS      := $(BUILD)/sim/arccap_bank5.vvp $(BUILD)/sim/arccap_bank1.vvp
 export PDK_ROOT
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: typical netlists banks check signoff plot clean
+.PHONY: typical netlists banks check signoff plot crossings layout picture clean
 
 # ---------------------------------------------------------------- one conversion
 
@@ -39,9 +39,12 @@ netlists: $(NETLISTS)
 $(BUILD)/xschem/%.spice: cells/%.sch
 	@mkdir -p $(BUILD)/xschem $(XSCHEMHOME)/.xschem
 	HOME=$(XSCHEMHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath cells)' \
 	  -o $(abspath $(BUILD)/xschem) --netlist_filename $*.spice $< > $(BUILD)/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+
+# the residue amplifier's netlist carries the op-amp below it
+$(BUILD)/xschem/arccap_resamp.spice: cells/arccap_opamp.sch cells/arccap_opamp.sym
 
 # ---------------------------------------------------------------- sequencer banks for d_cosim
 
@@ -61,12 +64,42 @@ $(BUILD)/sim/arccap_bank1.vvp: $(SEQUENCER)
 check: netlists banks $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists banks $(VENV)/ready
+signoff: netlists banks layout $(VENV)/ready
 	signoff run signoff/arccap.toml
 
 # waveform plot for the documentation
 plot: netlists banks $(VENV)/ready
 	cd scripts && $(abspath $(PYTHON)) plot_conversion.py
+
+# block benches at the corner crossings, run by hand; logs in build/crossings
+CROSSINGS        := fast_hot_low slow_hot_low fast_cold_high slow_cold_passives_low fast_hot_passives_high
+CROSSING_BENCHES := startup opamp opamp_swing amp_loop amp_step comparator arrays convert_set
+
+crossings: netlists banks $(VENV)/ready
+	@mkdir -p $(BUILD)/crossings
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	  grep -E '^(row|$$bench )' $(BUILD)/crossings/$$bench.$$corner.log; \
+	done; done; exit $$status
+
+# ---------------------------------------------------------------- residue amplifier layout
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/arccap_resamp.gds
+
+# Magic writes the cell and its device cells into the folder that it runs in
+$(BUILD)/layout/arccap_resamp.gds: layout/arccap_resamp.tcl
+	@rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1
+	@test -s $@ || { echo "no layout written, see $(BUILD)/layout/magic.log"; exit 1; }
+
+# picture of the drawn cell for the documentation
+picture: doc/resamp_layout.png
+
+doc/resamp_layout.png: $(BUILD)/layout/arccap_resamp.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
 clean:
 	rm -rf $(BUILD)

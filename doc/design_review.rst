@@ -125,3 +125,84 @@ S2 is deferred with the mode that it concerns.
        and a rising CALU unit puts F2 near 192 whatever the sensor value.
      - Deferred with the fine-gain calibration, a later mode outside the
        specification (README, later work). The rule is kept here for it.
+
+3. Findings of the first circuit's review
+=========================================
+
+The landed first cut was reviewed as a circuit, with the faults below. Each
+is held by the row, test or run in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - critical
+     - arccap_bias never started from 0 V. MHALFC and MREFC took their gates
+       from VBNC, which only MHALFC's branch set, so VBNC stayed near 0.05 V
+       with the bench current through a source that cannot rise above VDD.
+     - BIAS_FIX
+     - Row ``bias_startup``: the startup bench ramps the supply from 0 V in
+       10 us with no operating point and the bench current through a PMOS
+       mirror, at every corner. The unmended bias's failure on this bench is
+       kept in the design failures.
+   * - C2
+     - serious
+     - The op-amp's tail cascode MTAILC had 17 to 22 mV between Vds and Vdsat
+       at slow and fast.
+     - The tail cascode is removed.
+     - Row ``opamp_saturation``: the opamp bench prints the smallest
+       saturation margin of every op-amp device, at least 100 mV at every
+       corner, and ``make crossings`` runs it at the crossings.
+   * - C3
+     - serious
+     - With MIL low the extra Miller capacitors floated on EXTRA, which
+       followed OUT to about 2.37 V at fast and turned on the lvt PMOS MIL
+       switch through its drain junction.
+     - A minimum transmission gate on MIL's complement holds EXTRA to OUT
+       while MIL is low.
+     - Row ``saturation_recovery`` at every corner.
+   * - C4
+     - serious
+     - The convert benches calibrated one converter with the codes of two
+       other converters, which under mismatch have draws of their own.
+     - The convert_mismatch command bench runs one converter's conversions of
+       0, 40, 250, 480 and 500 fF as five processes on one netlist and seed,
+       checks that the op-amp offset each process holds at the end of reset
+       is the same, and calibrates with that converter's own end points.
+     - Row ``mismatch_error`` (4 samples at tt, at most 0.4 fF), and
+       tests/test_convert_mismatch.py, which fails the bench on unequal
+       draws.
+   * - C5
+     - serious
+     - The measurement code written into the benches had no test, and the
+       comparator's noise term was a typed 0.5 mV.
+     - Each measurement is a .control include under benches/ (settling,
+       phase margin with its wrap, slowest of several, threshold search,
+       comparator noise, noise referral). The noise bench simulates the
+       comparator at its own temperature.
+     - tests/test_measures.py runs the known-answer decks in tests/cases
+       through ``make check``.
+   * - C6
+     - serious
+     - The leaf schematics and the converter decks were written by scripts.
+     - The scripts are removed. The schematics and decks are kept by hand,
+       arrays as xschem vector instances with the reasons for sizes beside
+       the devices, and amp_loop, amp_step and noise share
+       benches/amp_fixture.inc.
+     - Reading, and the netlists of ``make netlists`` compared device by
+       device with those of the scripts before they were removed.
+   * - C7
+     - minor
+     - arrays.sp loaded SENSE with an ideal capacitor, five benches included
+       the kit's cell library by an absolute path, and the README's set-up
+       paragraph, times and power row were out of date.
+     - arrays.sp loads SENSE with arccap_resamp, the absolute includes are
+       gone, and the README names what ``make`` needs, takes its times from
+       the last CI log and states that the power row excludes the logic.
+     - Reading and the CI log.

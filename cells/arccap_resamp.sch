@@ -1,0 +1,85 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {============================================================
+arccap_resamp.sch  --  residue amplifier with T-switch reset
+============================================================} 0 -460 0 0 0.35 0.35 {}
+T {OUT and RES are joined by the level above, so that a testbench can open the loop between them} 0 -360 0 0 0.2 0.2 {}
+C {ipin.sym} 0 -300 0 0 {name=p1 lab=SENSE}
+C {iopin.sym} 0 -270 0 0 {name=p2 lab=RES}
+C {opin.sym} 0 -240 0 0 {name=p3 lab=OUT}
+C {ipin.sym} 0 -210 0 0 {name=p4 lab=VREF}
+C {ipin.sym} 0 -180 0 0 {name=p5 lab=RST}
+C {ipin.sym} 0 -150 0 0 {name=p6 lab=MIL}
+C {ipin.sym} 0 -120 0 0 {name=p7 lab=VBN}
+C {ipin.sym} 0 -90 0 0 {name=p8 lab=VBNC}
+C {iopin.sym} 0 -60 0 0 {name=p9 lab=VDD}
+C {iopin.sym} 0 -30 0 0 {name=p10 lab=VSS}
+C {arccap_opamp.sym} 400 -200 0 0 {name=xamp}
+C {lab_pin.sym} 320 -240 0 0 {name=l1 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 320 -160 0 0 {name=l2 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 480 -200 0 1 {name=l3 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 360 -120 3 0 {name=l4 sig_type=std_logic lab=MIL}
+C {lab_pin.sym} 380 -120 3 0 {name=l5 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 420 -120 3 0 {name=l6 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 380 -280 1 0 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 -280 1 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -200 0 0 {name=C2[3:0] model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 -230 0 1 {name=l9 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 800 -170 0 1 {name=l10 sig_type=std_logic lab=RES}
+T {four coarse CDAC unit cells, so the gain of 16 is a ratio of equal cells. Bottom plates on the driven RES side} 860 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MRSTINVN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 100 0 0 {name=l11 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 420 70 0 1 {name=l12 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 420 130 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 100 0 1 {name=l14 sig_type=std_logic lab=VSS}
+T {minimum inverter, it drives only the p gates of the T-switch} 460 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 260 0 0 {name=MRSTINVP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 260 0 0 {name=l15 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 420 230 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 290 0 1 {name=l17 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 420 260 0 1 {name=l18 sig_type=std_logic lab=VDD}
+T {p side of the RST inverter} 460 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 100 0 0 {name=MS1N W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 100 0 0 {name=l19 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1020 70 0 1 {name=l20 sig_type=std_logic lab=RES}
+C {lab_pin.sym} 1020 130 0 1 {name=l21 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 1020 100 0 1 {name=l22 sig_type=std_logic lab=VSS}
+T {lvt for 0.8 V of drive at 0.9 V. Kept small on purpose, because with 2.3 pF on SENSE the two
+switches form a pole near 40 MHz that filters output-stage noise before it is frozen on SENSE.
+This costs some reset phase margin.} 1060 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 260 0 0 {name=MS1P W=3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 260 0 0 {name=l23 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 1020 230 0 1 {name=l24 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 1020 290 0 1 {name=l25 sig_type=std_logic lab=RES}
+C {lab_pin.sym} 1020 260 0 1 {name=l26 sig_type=std_logic lab=VDD}
+T {p half of the RES side, at the minimum lvt length} 1060 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 420 0 0 {name=MS2N W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 420 0 0 {name=l27 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1020 390 0 1 {name=l28 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 1020 450 0 1 {name=l29 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 1020 420 0 1 {name=l30 sig_type=std_logic lab=VSS}
+T {SENSE side, sized as the RES side for small charge injection onto SENSE} 1060 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 580 0 0 {name=MS2P W=3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 580 0 0 {name=l31 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 1020 550 0 1 {name=l32 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 1020 610 0 1 {name=l33 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 1020 580 0 1 {name=l34 sig_type=std_logic lab=VDD}
+T {matched to MS1P} 1060 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 740 0 0 {name=MS3N W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 740 0 0 {name=l35 sig_type=std_logic lab=RSTB}
+C {lab_pin.sym} 1020 710 0 1 {name=l36 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 1020 770 0 1 {name=l37 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1020 740 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {holds MID at VREF while the switch is open, so that no device of the open switch sees RES to SENSE.
+Small, since it carries no signal} 1060 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 900 0 0 {name=MS3P W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 900 0 0 {name=l39 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 1020 870 0 1 {name=l40 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 1020 930 0 1 {name=l41 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 1020 900 0 1 {name=l42 sig_type=std_logic lab=VDD}
+T {p half of the VREF hold} 1060 880 0 0 0.2 0.2 {}
