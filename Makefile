@@ -64,8 +64,11 @@ $(BUILD)/sim/arccap_bank1.vvp: $(SEQUENCER)
 check: netlists banks $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, each run whole even when the other fails
 signoff: netlists banks layout $(VENV)/ready
-	signoff run signoff/arccap.toml
+	@status=0; for config in signoff/resamp.toml signoff/arccap.toml; do \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # waveform plot for the documentation
 plot: netlists banks $(VENV)/ready

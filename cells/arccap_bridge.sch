@@ -78,6 +78,52 @@ dummies surrounds the 8 x 8 core.
      T2    T1    T0    B2    B2    T6    T5    T4
      T6    T5    T4    T3    T3    T2    T1    T0
      --    -- CALUP  HALF    -- CALDN    --    --} 1500 -560 0 0 0.3 0.3 {}
+T {layout estimate} 0 -100 0 0 0.4 0.4 {}
+T {The bridge is not drawn yet. Magic extracts the kit's 2.1 um MIM unit, as drawn in the residue amplifier's C2,
+with 0.553 fF between its plates beside the device (0.281 fF for the 1.44 um HALF unit), so each group carries
+that estimate for its units. C2 is simulated extracted, and the ratio of the two arrays then sees the same unit.} 0 -60 0 0 0.3 0.3 {}
+C {capa.sym} 0 -40 0 0 {name=CPT6 value=4.424f m=1}
+C {lab_pin.sym} 0 -70 0 0 {name=l200 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 0 -10 0 0 {name=l201 sig_type=std_logic lab=plate_t6}
+C {capa.sym} 200 -40 0 0 {name=CPT5 value=4.424f m=1}
+C {lab_pin.sym} 200 -70 0 0 {name=l202 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 200 -10 0 0 {name=l203 sig_type=std_logic lab=plate_t5}
+C {capa.sym} 400 -40 0 0 {name=CPT4 value=4.424f m=1}
+C {lab_pin.sym} 400 -70 0 0 {name=l204 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 400 -10 0 0 {name=l205 sig_type=std_logic lab=plate_t4}
+C {capa.sym} 600 -40 0 0 {name=CPT3 value=4.424f m=1}
+C {lab_pin.sym} 600 -70 0 0 {name=l206 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 600 -10 0 0 {name=l207 sig_type=std_logic lab=plate_t3}
+C {capa.sym} 800 -40 0 0 {name=CPT2 value=4.424f m=1}
+C {lab_pin.sym} 800 -70 0 0 {name=l208 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 800 -10 0 0 {name=l209 sig_type=std_logic lab=plate_t2}
+C {capa.sym} 1000 -40 0 0 {name=CPT1 value=4.424f m=1}
+C {lab_pin.sym} 1000 -70 0 0 {name=l210 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 1000 -10 0 0 {name=l211 sig_type=std_logic lab=plate_t1}
+C {capa.sym} 1200 -40 0 0 {name=CPT0 value=4.424f m=1}
+C {lab_pin.sym} 1200 -70 0 0 {name=l212 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 1200 -10 0 0 {name=l213 sig_type=std_logic lab=plate_t0}
+C {capa.sym} 0 160 0 0 {name=CPB2 value=2.212f m=1}
+C {lab_pin.sym} 0 130 0 0 {name=l214 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 0 190 0 0 {name=l215 sig_type=std_logic lab=plate_b2}
+C {capa.sym} 200 160 0 0 {name=CPB1 value=1.106f m=1}
+C {lab_pin.sym} 200 130 0 0 {name=l216 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 200 190 0 0 {name=l217 sig_type=std_logic lab=plate_b1}
+C {capa.sym} 400 160 0 0 {name=CPB0 value=0.553f m=1}
+C {lab_pin.sym} 400 130 0 0 {name=l218 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 400 190 0 0 {name=l219 sig_type=std_logic lab=plate_b0}
+C {capa.sym} 600 160 0 0 {name=CPOFS value=0.553f m=1}
+C {lab_pin.sym} 600 130 0 0 {name=l220 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 600 190 0 0 {name=l221 sig_type=std_logic lab=plate_ofs}
+C {capa.sym} 800 160 0 0 {name=CPHALF value=0.281f m=1}
+C {lab_pin.sym} 800 130 0 0 {name=l222 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 800 190 0 0 {name=l223 sig_type=std_logic lab=plate_half}
+C {capa.sym} 1000 160 0 0 {name=CPCALUP value=0.553f m=1}
+C {lab_pin.sym} 1000 130 0 0 {name=l224 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 1000 190 0 0 {name=l225 sig_type=std_logic lab=plate_calup}
+C {capa.sym} 1200 160 0 0 {name=CPCALDN value=0.553f m=1}
+C {lab_pin.sym} 1200 130 0 0 {name=l226 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 1200 190 0 0 {name=l227 sig_type=std_logic lab=plate_caldn}
 T {plate drivers} 0 980 0 0 0.4 0.4 {}
 T {Every group has the same two-inverter driver, so every charge step arrives at the same time.
 Input inverter 0.42/0.15 n and 0.84/0.15 p, the minimum, loads its buf_2 with about 2 fF.

@@ -45,6 +45,60 @@ The op-amp, its bias and the reset network failed as follows on the way to their
      - The loop phase was not wrapped.
      - The phase is taken into (-360, 0] before the margin is formed.
 
+The repairs of the first cut's review failed as follows on the way. Figures
+are from the schematic unless the extracted residue amplifier is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first cut's bias never started on the startup bench: VBNC stayed
+       at 0.068, 0.046 and 0.079 V (tt, slow, fast) with VBN pulled to VDD,
+       so ready_us had no value.
+     - MHALFC took its gate from VBNC, which only MHALFC's own branch sets,
+       so the zero-current state held itself.
+     - MHALFC's gate goes to VDD. ready_us is 0, 0.49 and 0 us.
+   * - The tail cascode MTAILC had 13 mV of saturation margin.
+     - No headroom under the lvt pair at 0.9 V.
+     - MTAILC removed. MSINK then had the smallest margin, 86 mV at slow,
+       and a cascode MSINKC of twice the width raised it to 114 mV.
+   * - A0 fell to 73.8 dB at fast when MOUT was widened for swing.
+     - X rose and the mirror load lost Vds.
+     - MLOADD and MLOAD widened from 32 to 48 um.
+   * - The op-amp drew 255 uA against its 250 uA budget.
+     - Wider tail and output stage.
+     - Output stage cut from 150 to 140 uA (MSINK 112 um).
+   * - Reset phase margin of 44.2 deg on the extracted amplifier at ss,
+       1.7 V and -40 C with res and cap low, a crossing.
+     - Low resistors shrink RZERO, which moves the nulling zero.
+     - CRESET1 to 3 of 30 um (reset now 5 Cc where the plan has 4 Cc),
+       RZERO L = 3 um and CMILLER 26 um. The margin there is 52.2 deg.
+   * - Extracted unity-gain frequency of 48.3 MHz at fast (52.0 MHz on the
+       schematic).
+     - Layout parasitics on X and OUT.
+     - The same change as the row above, 50.8 MHz.
+   * - The leakage figure came out twice its value (0.0030 fF for 0.0015).
+     - ``compose`` read two equal numbers as one difference.
+     - The vector is built element by element. The known-answer deck
+       leakage_first_small caught it.
+   * - measure_settle refused a start at 0 s on the startup bench.
+     - With ``uic`` the first stored point lies at 0.2 ns.
+     - The start is taken as ``time[0]``.
+   * - The swing measure took 4 minutes as a control-language loop.
+     - One interpreted step per sweep point.
+     - It uses ``meas`` on the gain vector.
+   * - The upper swing read 1.409 V on 5 mV sweep steps, 1.434 V on finer.
+     - Solver noise on the 1 uV input step that gives the gain.
+     - reltol 1e-6 and vntol 1e-10 for the sweep.
+   * - A DC sweep of the op-amp inside its loaded fixture needed gmin
+       stepping at every point (39 s at slow).
+     - The fixture's floating summing node under signoff's solver settings.
+     - The swing is measured on its own bench, opamp_swing, which runs in
+       7 to 9 s.
+
 2. Capacitor arrays
 ===================
 
@@ -168,3 +222,39 @@ schematics failed as follows.
      - Tolerances set for 13 mV steps on an ideal 10 pF stayed in place.
      - ``reltol=1e-4``, since the steps are now 450 mV at RES. The figures
        moved by under 0.4 %.
+
+6. Residue amplifier layout
+===========================
+
+The drawn residue amplifier failed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first output device came out about 190 um tall.
+     - The kit generator's ``w`` is the width of one finger.
+     - W/nf is passed.
+   * - 59 errors in Magic's DRC (metal 5 width, capm.11, metal 3 area).
+     - Metal 5 pads under 1.6 um, a 1.1 um gap between capacitor columns,
+       small metal 3 pads.
+     - 1.6 um metal 5, a 1.4 um column gap with the right half mirrored,
+       0.5 um metal 3 pads.
+   * - Magic's DRC refused via4 on the MIM top plates.
+     - Nothing may stack on the mimcc contacts.
+     - Metal 4 stubs lead to via4 pads between the middle rows.
+   * - 9.9 fF between RES and SENSE (24 % of C2).
+     - RES and SENSE ran side by side in metal 3 inside one T-switch ring.
+     - The SENSE half, the RES half and the VREF hold of the T-switch sit in
+       rings of their own, and SENSE leaves over the top (3.09 fF).
+   * - The converter rows failed at slow and fast on the extracted amplifier
+       (error_40 0.70 fF at slow), though the amplifier rows were met.
+     - The 3.4 fF between SENSE and RES or OUT in the drawn cell add to C2,
+       which moves the gain between the stages by 7 to 11 %, and two-point
+       calibration cannot remove that. Of it, 2.2 fF is Magic's extraction
+       of the kit MIM unit itself (0.553 fF between its plates beside the
+       device), which the schematic bridge lacked.
+     - COUPLING_FIX

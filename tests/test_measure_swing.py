@@ -2,32 +2,13 @@
 # test_measure_swing.py  --  known answers of the output swing measure
 # =============================================================================
 
-import os
-import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+from spice_case import run_single as run_case
+
 TANH_6DB = (1 - 10 ** -0.3) ** 0.5
-
-
-def run_case(name, folder):
-    """Run one deck of tests/cases; return its output and its figures."""
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    done = subprocess.run(["ngspice", "-b", str(CASES / name)], cwd=folder,
-                          env=dict(os.environ, ROOT=str(ROOT)),
-                          capture_output=True, text=True, timeout=120)
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match[1]] = float(match[2])
-    return done.stdout + done.stderr, figures
 
 
 # the two cases swap the upper and lower scales, so a swapped end shows

@@ -3,32 +3,11 @@
 # =============================================================================
 
 import math
-import os
-import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-
-
-def run_case(name, folder):
-    """Run one deck of tests/cases in folder; return its output and its figures."""
-    assert shutil.which("ngspice"), "ngspice is not installed"
-    done = subprocess.run(["ngspice", "-b", str(CASES / name)], cwd=folder,
-                          env=dict(os.environ, ROOT=str(ROOT)),
-                          capture_output=True, text=True, timeout=120)
-    output = done.stdout + done.stderr
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match[1], []).append(float(match[2]))
-    return output, figures
+from spice_case import run_case
 
 
 def assert_refused(output, figures, name):
