@@ -78,21 +78,23 @@ set unit_cap 2.1
 # finger, and a device written NAME:F contributes single fingers, so that the
 # matched pairs interleave finger by finger. The SENSE and RES halves of the
 # T-switch sit in rings of their own with the VREF hold between them, because
-# any coupling from RES to SENSE adds to C2 and moves the gain.
+# any coupling from RES or OUT to SENSE adds to C2 and moves the gain. Every
+# SENSE connection lies left of every RES and OUT connection, so that no RES
+# or OUT line crosses the SENSE track.
 set groups {
     tail     n  {MTAIL}
     pair     n  {D MINP:1 MINN:1 MINN:1 MINP:1 MINP:1 MINN:1 MINN:1 MINP:1 MINP:1 MINN:1 MINN:1 MINP:1 D}
-    load     p  {D MLOADD:1 MLOAD:1 MLOAD:1 MLOADD:1 MLOADD:1 MLOAD:1 D}
-    output   p  {MOUT}
-    sink     n  {MSINK MSINKC}
-    milnmos  n  {MMILN MHOLDN MMILINVN}
-    milpmos  p  {MMILP MHOLDP MMILINVP}
     sensen   n  {MS2N}
     sensep   p  {MS2P}
     holdn    n  {MS3N MRSTINVN}
     holdp    p  {MS3P MRSTINVP}
     resn     n  {MS1N}
     resp     p  {MS1P}
+    load     p  {D MLOADD:1 MLOAD:1 MLOAD:1 MLOADD:1 MLOADD:1 MLOAD:1 D}
+    output   p  {MOUT}
+    sink     n  {MSINK MSINKC}
+    milnmos  n  {MMILN MHOLDN MMILINVN}
+    milpmos  p  {MMILP MHOLDP MMILINVP}
 }
 
 # channel tracks from the bottom up, and the ports
@@ -432,7 +434,9 @@ set channel_top [expr {$channel_bottom + ([llength $tracks] - 1) * $track_pitch}
 
 check_fingers
 set left 0.0
+array set group_left {}
 foreach {name kind tokens} $groups {
+    set group_left($name) $left
     lassign [draw_group $tokens $kind $left] right ring_top ring_bottom
     set left [expr {$right + $group_gap}]
 }
@@ -450,13 +454,134 @@ vertical_m3 $resistor_x $end_top X
 via1_at $resistor_x $end_bottom
 paint_box m2 [expr {$resistor_x - 0.18}] [expr {$end_bottom - 0.18}] [expr {$resistor_x + 1.0}] [expr {$end_bottom + 0.18}]
 vertical_m3 [expr {$resistor_x + 0.8}] $end_bottom ZERO
-set left [expr {$resistor_x + 3.0}]
-set row_right $left
+
+# ---------------------------------------------------------------- C2 array
+
+# The four C2 units stand in one column, ringed by dummy units whose plates
+# are tied to VSS. Their bottom plates face a metal3 spine on the right, which
+# leaves downwards as RES. Their top plates leave from the left corners on
+# metal4 to two via4 pads in a wide gap and go out to the left on metal5, so
+# that SENSE stays beyond the fringe reach of RES. Each exit still crosses
+# the unit's own metal3 rim, which extracts near 0.05 fF of SENSE to RES.
+set cap_bottom [expr {$channel_top + 4.0}]
+lassign [cap_cell $unit_cap $unit_cap] unit plate contact via m3
+set unit_width [expr {[lindex $m3 2] - [lindex $m3 0]}]
+set pitch_y    [expr {[lindex $m3 3] - [lindex $m3 1] + 3.0}]
+set side_gap   8.0
+set spine_gap  1.4
+set rows       6
+set plate_cx [expr {([lindex $contact 0] + [lindex $contact 2]) / 2.0}]
+set plate_cy [expr {([lindex $contact 1] + [lindex $contact 3]) / 2.0}]
+set via_cx   [expr {([lindex $via 0] + [lindex $via 2]) / 2.0}]
+
+proc column_left {column} {
+    global array_x unit_width side_gap spine_gap
+    set widths [list 0 [expr {$unit_width + $side_gap}] [expr {2 * $unit_width + $side_gap + $spine_gap}]]
+    return [expr {$array_x + [lindex $widths $column]}]
+}
+
+# x in the array of a point of a unit cell, the right column mirrored
+proc unit_x {column child_x} {
+    global m3
+    set left [column_left $column]
+    if {$column == 2} {
+        return [expr {$left + [lindex $m3 2] - $child_x}]
+    }
+    return [expr {$left - [lindex $m3 0] + $child_x}]
+}
+
+proc unit_y {row child_y} {
+    global array_y pitch_y m3
+    return [expr {$array_y + $row * $pitch_y - [lindex $m3 1] + $child_y}]
+}
+
+# the RES landing sits over the RES half of the T-switch
+set x [expr {$group_left(resn) - 2 * $unit_width - $side_gap - $spine_gap}]
+while {1} {
+    set array_x $x
+    set dummy_x [unit_x 0 $plate_cx]
+    set sense_x [expr {$array_x - 2.0}]
+    set res_x   [expr {[unit_x 1 [lindex $m3 2]] + 0.5 * $spine_gap}]
+    if {[landings_free [list $dummy_x VSS $sense_x SENSE $res_x RES]]} {break}
+    set x [expr {$x + 0.4}]
+}
+set array_y $cap_bottom
+set last_row [expr {$rows - 1}]
+for {set column 0} {$column < 3} {incr column} {
+    set orientation [expr {$column == 2 ? "h" : "0"}]
+    for {set row 0} {$row < $rows} {incr row} {
+        place_cell $unit [unit_x $column 0] [unit_y $row 0] $orientation
+    }
+}
+load arccap_resamp
+
+# dummy plates shorted and tied together
+foreach row [list 0 $last_row] {
+    set y [unit_y $row $plate_cy]
+    paint_box m4 [unit_x 0 $plate_cx] [expr {$y - 0.4}] [unit_x 2 $plate_cx] [expr {$y + 0.4}]
+}
+foreach column {0 2} {
+    set cx [unit_x $column $plate_cx]
+    paint_box m4 [expr {$cx - 0.4}] [unit_y 0 $plate_cy] [expr {$cx + 0.4}] [unit_y $last_row $plate_cy]
+    set vx [unit_x $column $via_cx]
+    for {set row 1} {$row < $last_row} {incr row} {
+        set y [unit_y $row $plate_cy]
+        paint_box m4 [expr {min($cx, $vx)}] [expr {$y - 0.4}] [expr {max($cx, $vx)}] [expr {$y + 0.4}]
+    }
+}
+landing $dummy_x [unit_y 0 $plate_cy] VSS
+
+# C2 bottom plates to the spine on metal3
+set spine_bottom [expr {$array_y - 1.2}]
+for {set row 1} {$row < $last_row} {incr row} {
+    paint_box m3 [unit_x 1 [lindex $m3 2]] [unit_y $row [lindex $m3 1]] [expr {$res_x + 0.2}] [unit_y $row [lindex $m3 3]]
+}
+paint_box m3 [expr {$res_x - 0.2}] $spine_bottom [expr {$res_x + 0.2}] [unit_y [expr {$last_row - 1}] [lindex $m3 3]]
+via3_at $res_x [expr {$spine_bottom + 0.3}]
+landing $res_x [expr {$spine_bottom + 0.3}] RES
+
+# C2 top plates, one metal4 exit each from a left corner to the pad of its pair
+set pad_x [expr {[unit_x 0 [lindex $m3 2]] + 1.1}]
+proc pad_y {row} {
+    global m3
+    set lower [expr {$row % 2 ? $row : $row - 1}]
+    return [expr {([unit_y $lower [lindex $m3 3]] + [unit_y [expr {$lower + 1}] [lindex $m3 1]]) / 2.0}]
+}
+proc top_plate_exit {row} {
+    global contact pad_x
+    set gap_y [pad_y $row]
+
+    # flush with the plate's metal4, which overhangs its contact cuts by 5 nm
+    if {$row % 2} {
+        set y1 [unit_y $row [expr {[lindex $contact 3] - 0.295}]]
+        set y2 [unit_y $row [expr {[lindex $contact 3] + 0.005}]]
+    } else {
+        set y1 [unit_y $row [expr {[lindex $contact 1] - 0.005}]]
+        set y2 [unit_y $row [expr {[lindex $contact 1] + 0.295}]]
+    }
+    paint_box m4 [expr {$pad_x - 0.3}] $y1 [unit_x 1 [expr {[lindex $contact 0] + 0.3}]] $y2
+    paint_box m4 [expr {$pad_x - 0.3}] [expr {min($y1, $gap_y)}] [expr {$pad_x + 0.3}] [expr {max($y2, $gap_y)}]
+}
+set c2_rows {1 2 3 4}
+foreach row $c2_rows {
+    top_plate_exit $row
+}
+
+# SENSE leaves to the left and down past the dummy column
+set drop_y [expr {$array_y - 2.6}]
+foreach row {1 3} {
+    set y [pad_y $row]
+    via4_at $pad_x $y
+    paint_box m5 [expr {$sense_x - 0.8}] [expr {$y - 0.8}] [expr {$pad_x + 0.8}] [expr {$y + 0.8}]
+}
+paint_box m5 [expr {$sense_x - 0.8}] [expr {$drop_y - 0.8}] [expr {$sense_x + 0.8}] [expr {[pad_y 3] + 0.8}]
+via4_at $sense_x $drop_y
+landing $sense_x $drop_y SENSE
 
 # ---------------------------------------------------------------- capacitor row
 
-set cap_bottom [expr {$channel_top + 4.0}]
-set x 0.0
+# right of C2, so that no OUT landing comes down across the SENSE track
+set x [expr {[unit_x 2 [lindex $m3 0]] + 2.0}]
 foreach {name top bottom w l} $capacitors {
     lassign [cap_cell $w $l] cell plate contact via m3
     while {1} {
@@ -474,123 +599,21 @@ foreach {name top bottom w l} $capacitors {
     set x [expr {$origin_x + [lindex $m3 2] + 2.0}]
 }
 
-# ---------------------------------------------------------------- C2 array
-
-# Four C2 units sit in the middle of a 4 x 4 array, ringed by dummy units
-# whose plates are tied to VSS. The right half is mirrored, so that the two
-# middle columns face each other with their bottom-plate sides. The bottom
-# plates join on metal3 in that gap and leave downwards. The top plates join
-# on metal5, which leaves over the top of the array, so that SENSE never
-# crosses RES.
-lassign [cap_cell $unit_cap $unit_cap] unit plate contact via m3
-set unit_width  [expr {[lindex $m3 2] - [lindex $m3 0]}]
-set pitch_x [expr {$unit_width + 1.4}]
-set pitch_y [expr {[lindex $m3 3] - [lindex $m3 1] + 2.2}]
-set plate_cx [expr {([lindex $contact 0] + [lindex $contact 2]) / 2.0}]
-set plate_cy [expr {([lindex $contact 1] + [lindex $contact 3]) / 2.0}]
-set via_cx   [expr {([lindex $via 0] + [lindex $via 2]) / 2.0}]
-
-# x in the array of a point of a unit cell in the given column
-proc unit_x {column child_x} {
-    global array_x pitch_x m3
-    set left [expr {$array_x + $column * $pitch_x}]
-    if {$column >= 2} {
-        return [expr {$left + [lindex $m3 2] - $child_x}]
-    }
-    return [expr {$left - [lindex $m3 0] + $child_x}]
-}
-
-proc unit_y {row child_y} {
-    global array_y pitch_y m3
-    return [expr {$array_y + $row * $pitch_y - [lindex $m3 1] + $child_y}]
-}
-
-set x [expr {$x + 2.0}]
-while {1} {
-    set array_x $x
-    set dummy_x [unit_x 0 $plate_cx]
-    set sense_x [expr {$array_x - 2.0}]
-    set res_x   [expr {$array_x + 2 * $pitch_x - 0.7}]
-    if {[landings_free [list $dummy_x VSS $sense_x SENSE $res_x RES]]} {break}
-    set x [expr {$x + 0.4}]
-}
-set array_y $cap_bottom
-for {set column 0} {$column < 4} {incr column} {
-    set orientation [expr {$column >= 2 ? "h" : "0"}]
-    for {set row 0} {$row < 4} {incr row} {
-        place_cell $unit [unit_x $column 0] [unit_y $row 0] $orientation
-    }
-}
-load arccap_resamp
-
-# dummy plates shorted and tied together
-foreach row {0 3} {
-    set y [unit_y $row $plate_cy]
-    paint_box m4 [unit_x 0 $plate_cx] [expr {$y - 0.4}] [unit_x 3 $plate_cx] [expr {$y + 0.4}]
-}
-foreach column {0 3} {
-    set cx [unit_x $column $plate_cx]
-    paint_box m4 [expr {$cx - 0.4}] [unit_y 0 $plate_cy] [expr {$cx + 0.4}] [unit_y 3 $plate_cy]
-    set vx [unit_x $column $via_cx]
-    foreach row {1 2} {
-        set y [unit_y $row $plate_cy]
-        paint_box m4 [expr {min($cx, $vx)}] [expr {$y - 0.4}] [expr {max($cx, $vx)}] [expr {$y + 0.4}]
-    }
-}
-landing $dummy_x [unit_y 0 $plate_cy] VSS
-
-# C2 bottom plates on metal3
-set gap_left  [unit_x 1 [lindex $m3 2]]
-set gap_right [unit_x 2 [lindex $m3 2]]
-foreach row {1 2} {
-    paint_box m3 $gap_left [unit_y $row [lindex $m3 1]] $gap_right [unit_y $row [lindex $m3 3]]
-}
-set spine_bottom [expr {$array_y - 1.2}]
-paint_box m3 [expr {$res_x - 0.2}] $spine_bottom [expr {$res_x + 0.2}] [unit_y 2 [lindex $m3 1]]
-via3_at $res_x [expr {$spine_bottom + 0.3}]
-landing $res_x [expr {$spine_bottom + 0.3}] RES
-
-# C2 top plates, one metal4 stub each to a via4 between the middle rows
-set pad_y [expr {([unit_y 1 $plate_cy] + [unit_y 2 $plate_cy]) / 2.0}]
-proc top_plate_stub {column row} {
-    global plate_cx plate_cy pad_y
-    set px [unit_x $column $plate_cx]
-    set py [unit_y $row $plate_cy]
-    paint_box m4 [expr {$px - 0.3}] [expr {min($py, $pad_y)}] [expr {$px + 0.3}] [expr {max($py, $pad_y)}]
-}
-set c2_units {{1 1} {2 1} {1 2} {2 2}}
-foreach unit $c2_units {
-    top_plate_stub {*}$unit
-}
-
-# SENSE leaves over the top and down the left side
-set strap_y [expr {[unit_y 3 [lindex $m3 3]] + 1.5}]
-set drop_y  [expr {$array_y - 2.6}]
-foreach column {1 2} {
-    set line_x [unit_x $column $plate_cx]
-    via4_at $line_x $pad_y
-    paint_box m5 [expr {$line_x - 0.8}] [expr {$pad_y - 0.8}] [expr {$line_x + 0.8}] [expr {$strap_y + 0.8}]
-}
-paint_box m5 [expr {$sense_x - 0.8}] [expr {$strap_y - 0.8}] [expr {$line_x + 0.8}] [expr {$strap_y + 0.8}]
-paint_box m5 [expr {$sense_x - 0.8}] [expr {$drop_y - 0.8}] [expr {$sense_x + 0.8}] [expr {$strap_y + 0.8}]
-via4_at $sense_x $drop_y
-landing $sense_x $drop_y SENSE
-
-set row_right [expr {max($row_right, [unit_x 3 [lindex $m3 0]])}]
-
 # ---------------------------------------------------------------- channel and ports
 
-# each track runs between its outermost connections, ports from the left edge
+# each track runs between its outermost connections, its port at the left end
+array set track_start {}
 foreach net $tracks {
     set y [track_y $net]
     set reach [lsort -real $track_reach($net)]
-    set start [expr {[lsearch -exact $ports $net] < 0 ? [lindex $reach 0] - 0.5 : -1.0}]
-    paint_box m2 $start [expr {$y - 0.2}] [expr {[lindex $reach end] + 0.5}] [expr {$y + 0.2}]
+    set track_start($net) [expr {[lindex $reach 0] - 0.5}]
+    paint_box m2 $track_start($net) [expr {$y - 0.2}] [expr {[lindex $reach end] + 0.5}] [expr {$y + 0.2}]
 }
 set index 1
 foreach net $ports {
     set y [track_y $net]
-    box [snapped -1.0]um [snapped [expr {$y - 0.2}]]um [snapped 0.0]um [snapped [expr {$y + 0.2}]]um
+    set start $track_start($net)
+    box [snapped $start]um [snapped [expr {$y - 0.2}]]um [snapped [expr {$start + 1.0}]]um [snapped [expr {$y + 0.2}]]um
     label $net c m2
     port make $index
     incr index
