@@ -75,12 +75,14 @@ compose slowest_times values $&decision_pos $&decision_neg
 let decision_ns = slowest_time*1e9
 
 * sense of the +1 and -1 mV decisions
+* A failed find leaves -1 V. A low output can undershoot ground by a few uV,
+* so the guard sits well below ground rather than at it.
 let out_pos = -1
 let out_neg = -1
 meas tran out_pos find v(out) at=1900n
 meas tran out_neg find v(out) at=2900n
 let sense_pos_ok = out_pos gt half
-let sense_neg_ok = (out_neg lt half)*(out_neg ge 0)
+let sense_neg_ok = (out_neg lt half)*(out_neg gt -0.5)
 
 * kickback on the floating top plate
 let top_before = -1

@@ -142,6 +142,12 @@ The StrongARM comparator failed as follows.
      - The NAND latch loaded the StrongARM outputs with a state-dependent
        gate capacitance.
      - Two inverters buffer each output before the latch.
+   * - comparator_sense_low read 0 at the crossing ff, 1.9 V, -40 C, though
+       the output had fallen correctly.
+     - The guard against a failed find rejected any level below 0 V, and the
+       low output undershot ground by 3 uV.
+     - The guard sits at -0.5 V, well below any real output and above the
+       -1 V that a failed find leaves.
    * - Noise estimate of 0.42 mV against 0.5 mV.
      - A strong tail left only 0.23 ns of integration.
      - Tail W = 1 um, L = 0.5 um: 0.57 ns of integration, 0.34 mV.
