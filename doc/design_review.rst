@@ -146,7 +146,9 @@ is held by the row, test or run in the last column.
      - arccap_bias never started from 0 V. MHALFC and MREFC took their gates
        from VBNC, which only MHALFC's branch set, so VBNC stayed near 0.05 V
        with the bench current through a source that cannot rise above VDD.
-     - BIAS_FIX
+     - MHALFC's gate goes to VDD, so MHALF's branch conducts as soon as the
+       bench current lifts IBIAS, and VBNC follows. No branch takes its
+       gate from a node that only it sets.
      - Row ``bias_startup``: the startup bench ramps the supply from 0 V in
        10 us with no operating point and the bench current through a PMOS
        mirror, at every corner. The unmended bias's failure on this bench is
@@ -166,7 +168,9 @@ is held by the row, test or run in the last column.
        switch through its drain junction.
      - A minimum transmission gate on MIL's complement holds EXTRA to OUT
        while MIL is low.
-     - Row ``saturation_recovery`` at every corner.
+     - Rows ``saturation_recovery`` at every corner and ``reset_leakage``
+       at fast, whose bench holds RES at each rail for 6 us (EXTRA 1.882 V
+       with RES at 1.888 V and VDD at 1.9 V).
    * - C4
      - serious
      - The convert benches calibrated one converter with the codes of two

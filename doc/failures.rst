@@ -263,4 +263,24 @@ The drawn residue amplifier failed as follows.
        calibration cannot remove that. Of it, 2.2 fF is Magic's extraction
        of the kit MIM unit itself (0.553 fF between its plates beside the
        device), which the schematic bridge lacked.
-     - COUPLING_FIX
+     - The bridge schematic carries the same 0.553 fF a unit as an estimate
+       of its own drawing, and the C2 units stand in one column inside a
+       ring of VSS dummies, with SENSE leaving on metal 5 away from every
+       RES and OUT line. The excess over the four units' own share fell from
+       1.17 to 0.20 fF, and the converter rows are met at every corner
+       (error_480 0.172 fF at slow).
+   * - The aim of 0.15 fF of excess coupling was missed by 0.05 fF.
+     - Every top-plate exit crosses the unit's own metal 3 rim, about 0.047 fF
+       each in Magic's extraction even at minimum width.
+     - None. Exits from the plate's middle, via4 on the plate, lanes over a
+       dummy and VSS metal 4 beside the exit each gave more or the same.
+   * - The planted Miller fault was no longer caught once the amplifier was
+       simulated extracted (88.1 deg).
+     - The patch changed only the schematic, and the benches simulate the
+       drawing.
+     - The patch makes the same wrong connection in the layout script, and
+       its build remakes the layout. amp_loop then prints -85.7 deg.
+   * - Settling rose from 1.26 to 1.39 us at tt after the coupling was cut.
+     - With less parasitic on C2 the gain is higher, so the output step is
+       larger and the feedback factor lower.
+     - None needed, within 1.8 us.

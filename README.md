@@ -37,54 +37,84 @@ in arccap_core, and the comparator output returns through one.
 
 ## 2. Results
 
-The table below gives the figures of the specification and of the project's
-own rows. Every figure comes from the transistor schematic with estimated wire
-loads (nothing is drawn yet), simulated by `signoff run signoff/arccap.toml`
-with the bench named in the row. Errors are magnitudes after two-point
-calibration at 0 and 500 fF. An empty cell is a corner that the row does not
-cover, and a figure in parentheses was printed at a corner that its row does
-not judge. Rows that are not met, and parts not built yet, are listed in
-signoff/pending, which CI prints.
+The table below gives the figures of the specification's rows and of the
+project's own rows, from the last CI run (`.ci/run` on a clean clone, which
+runs `signoff run` on signoff/resamp.toml and signoff/arccap.toml) with the
+bench named in the row. The residue amplifier is drawn, and every bench that
+holds it simulates its extracted netlist (Magic, capacitance only); the other
+blocks are transistor schematics with estimated wire loads. The column "From"
+says which: "extracted" where the bench holds the drawn amplifier,
+"schematic" where it does not. signoff prints "met on the schematic" for
+every row of signoff/arccap.toml because the other blocks are not drawn, and
+its notes name the cells that were simulated without a layout. Errors are
+magnitudes after two-point calibration at 0 and 500 fF. An empty cell is a
+corner that the row does not judge. Rows that are not met, and parts not
+built yet, are listed in signoff/pending, which CI prints.
 
-| Row | Bench | Limit | tt | slow | fast |
-|-----|-------|-------|----|------|------|
-| error_40 | convert | at most 0.2 fF | 0.025 | 0.046 | 0.023 |
-| error_250 | convert | at most 0.2 fF | 0.040 | 0.048 | 0.000 |
-| error_480 | convert | at most 0.2 fF | 0.013 | 0.119 | 0.044 |
-| function_typical | convert | at most 0.2 fF | 0.040 |  |  |
-| function_range | convert | at least 2 fF | 15.2 | 17.9 | 12.9 |
-| conversion_time | convert | at most 24 us | 18.5 | 18.5 | 18.5 |
-| power | convert | at most 0.65 mW | 0.434 |  |  |
-| amp_phase_margin | amp_loop | at least 55 deg | 89.4 | 89.7 | 89.4 |
-| amp_reset_stability | amp_loop | at least 45 deg | 72.0 | 54.6 | 68.4 |
-| amp_settling | amp_step | at most 1.8 us | 1.14 | 0.94 | 1.39 |
-| noise (85 C, estimate) | noise | at most 0.15 fF rms | 0.130 | 0.121 | 0.133 |
-| model_inl, model_enob | model | 0.4 fF, 9.3 bits | not built | not built | not built |
-| model_agreement | agree | at most 0.15 fF | not built | not built | not built |
-| sequencer_bench, sequencer_reset | sequencer, reset | 0 failures, 0 unknown | not built |  |  |
-| flow and slack rows | flow | 0 violations, slack 0 ns | not built |  |  |
-| band_208 (project) | convert_cases | at most 0.2 fF | 0.037 | (0.035) | (0.062) |
-| band_258 (project) | convert_cases | at most 0.2 fF | 0.042 | (0.074) | (0.040) |
-| saturation_recovery (project) | convert_cases | at most 0.2 fF | 0.043 | 0.041 | 0.028 |
-| plate_edges (project) | arrays | at most 5 ns | 1.86 | 2.41 | 1.55 |
-| comparator_decision (project) | comparator | at most 20 ns | 1.13 | 1.59 | 0.98 |
+| Row | Bench | From | Limit | tt | slow | fast |
+|-----|-------|------|-------|----|------|------|
+| error_40 | convert | extracted | at most 0.2 fF | 0.047 | 0.044 | 0.036 |
+| error_250 | convert | extracted | at most 0.2 fF | 0.042 | 0.150 | 0.069 |
+| error_480 | convert | extracted | at most 0.2 fF | 0.023 | 0.172 | 0.017 |
+| function_typical | convert | extracted | at most 0.2 fF | 0.047 |  |  |
+| function_range | convert | extracted | at least 2 fF | 15.2 | 17.7 | 12.9 |
+| conversion_time | convert | extracted | at most 24 us | 18.5 | 18.5 | 18.5 |
+| power (logic excluded) | convert | extracted | at most 0.65 mW | 0.466 |  |  |
+| amp_phase_margin | amp_loop | extracted | at least 55 deg | 88.1 | 88.8 | 88.1 |
+| amp_reset_stability | amp_loop | extracted | at least 45 deg | 70.0 | 63.3 | 68.4 |
+| amp_settling | amp_step | extracted | at most 1.8 us | 1.39 | 1.33 | 1.39 |
+| bias_startup | startup | extracted | at most 20 us | 0 | 0.51 | 0 |
+| noise (85 C, estimate) | noise | extracted | at most 0.15 fF rms | 0.140 | 0.128 | 0.143 |
+| model_inl, model_enob | model | | 0.4 fF, 9.3 bits | not built | not built | not built |
+| model_agreement | agree | | at most 0.15 fF | not built | not built | not built |
+| sequencer_bench, sequencer_reset | sequencer, reset | | 0 failures, 0 unknown | not built |  |  |
+| flow and slack rows | flow | | 0 violations, slack 0 ns | not built |  |  |
+| resamp_phase_margin (project) | resamp_margin | extracted | at least 55 deg | 88.1 | 88.8 | 88.1 |
+| mismatch_error (project, 4 samples) | convert_mismatch | extracted | at most 0.4 fF | 0.067 to 0.130 |  |  |
+| opamp_offset (project, 30 samples) | opamp_offset | extracted | within 20 mV | -1.97 to 2.96 mV |  |  |
+| comparator_offset (project, 30 samples, mean and 3 sigma) | comparator_offset | schematic | within 55 mV | -12.1 to 15.2 mV |  |  |
+| opamp_gain (project) | opamp | extracted | at least 74 dB | 77.9 | 77.9 | 75.0 |
+| opamp_unity_gain (project) | opamp | extracted | at least 50 MHz | 58.9 | 125.2 | 50.9 |
+| opamp_saturation (project) | opamp | schematic copy | at least 100 mV | 138 | 122 | 150 |
+| opamp_swing_high (project, unmet) | opamp_swing | extracted | at least 1.45 V | 1.434 | 1.383 | 1.497 |
+| opamp_swing_low (project, unmet) | opamp_swing | extracted | at most 0.3 V | 0.287 | 0.243 | 0.324 |
+| reset_leakage (project) | leakage | extracted | at most 0.05 fF | | | 0.0015 |
+| band_208 (project) | convert_cases | extracted | at most 0.2 fF | 0.011 |  |  |
+| band_258 (project) | convert_cases | extracted | at most 0.2 fF | 0.095 |  |  |
+| saturation_recovery (project) | convert_cases | extracted | at most 0.2 fF | 0.071 | 0.190 | 0.054 |
+| plate_edges (project) | arrays | extracted | at most 5 ns | 1.82 | 2.37 | 1.52 |
+| comparator_decision (project) | comparator | schematic | at most 20 ns | 1.13 | 1.59 | 0.98 |
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high)
 and fast (ff, 1.9 V, 85 C, res and cap low). The noise row runs at 85 C at
 every corner and is an estimate from .noise, as ngspice has no periodic noise
-analysis. A single transistor conversion (`make`) takes about 45 s of CPU. A
-converter bench runs five conversions in one ngspice process, whose shared
-time steps make it take about 10.5 min of CPU, or 2.1 min a conversion. The
-whole of CI (`.ci/run` on a clean clone: set-up, `make check` and the sign-off
-run with its planted fault) took 10.5 min on 8 cores, of which the sign-off's
-simulations took 9.8 min.
+analysis. The power row counts the analog supply and the 10 uA bias current;
+the logic's power is excluded until the sequencer's flow reports it. The
+op-amp's saturation margin is read on a schematic copy of the op-amp beside
+the drawn one, because the extracted netlist renumbers its devices. The two
+swing rows stay unmet after three recorded attempts (doc/attempts); the RES
+window of 0.475 to 1.325 V that the converter needs at slow lies inside the
+swing. The crossings of the corners are in doc/crossings.rst.
+
+A single transistor conversion (`make`) takes about 25 s of CPU on the
+schematic. The converter benches run five conversions in one ngspice
+process, which took 7 to 12 min of CPU a corner with the extracted amplifier.
+The whole of CI (`.ci/run` on a clean clone with an empty HOME: set-up,
+`make check`, the layout and both sign-off runs with their planted faults)
+took CI_TIME on 8 cores.
 
 The figure below shows one conversion of a 250 fF sensor at tt, from the
-transistor schematic (benches/typical.sp, drawn by `make plot`). RES and TOP
-rail during the early coarse trials, SMP opens 2 us after the final coarse
-code, and the eight fine decisions bring TOP back to VREF.
+transistor schematic (benches/convert_one.sp, drawn by `make plot`). RES and
+TOP rail during the early coarse trials, SMP opens 2 us after the final
+coarse code, and the eight fine decisions bring TOP back to VREF.
 
 ![One conversion at tt](doc/conversion_250ff.png)
+
+The residue amplifier as drawn by layout/arccap_resamp.tcl (330 x 78 um) is
+shown below: the C2 column inside its ring of dummies, the Miller and filter
+capacitors, and the transistor groups in their guard rings (`make picture`).
+
+![arccap_resamp layout](doc/resamp_layout.png)
 
 ## 3. Use
 
