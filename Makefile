@@ -83,7 +83,7 @@ crossings: netlists banks $(VENV)/ready
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at $$corner"; \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || status=1; \
-	  grep -E '^(row|$$bench )' $(BUILD)/crossings/$$bench.$$corner.log; \
+	  grep -E "^(row|$$bench )" $(BUILD)/crossings/$$bench.$$corner.log; \
 	done; done; exit $$status
 
 # ---------------------------------------------------------------- residue amplifier layout
