@@ -1,6 +1,6 @@
-=================================================
+==================================================
 Output swing, attempt 1 (lower end): wider cascode
-=================================================
+==================================================
 
 The output sink cascode MSINKC was widened from 120 to 240 um, first to give
 MSINK its 100 mV saturation margin and then to lower the cascode's own Vdsat.
