@@ -101,7 +101,7 @@ schematic. The converter benches run five conversions in one ngspice
 process, which took 7 to 12 min of CPU a corner with the extracted amplifier.
 The whole of CI (`.ci/run` on a clean clone with an empty HOME: set-up,
 `make check`, the layout and both sign-off runs with their planted faults)
-took 1223 s (20.4 min) on 8 cores, of which the sign-off of signoff/arccap.toml took 19.8 min.
+took 1223 s (20.4 min) on 8 cores, of which the spec check of signoff/arccap.toml took 19.3 min.
 
 The figure below shows one conversion of a 250 fF sensor at tt, from the
 transistor schematic (benches/convert_one.sp, drawn by `make plot`). RES and
