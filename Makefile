@@ -17,7 +17,7 @@ BANKS      := $(BUILD)/sim/arccap_bank5.vvp $(BUILD)/sim/arccap_bank1.vvp
 export PDK_ROOT
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: typical netlists banks check signoff plot crossings layout picture clean
+.PHONY: typical netlists banks check signoff plot model-plots crossings layout picture clean
 
 # ---------------------------------------------------------------- one conversion
 
@@ -73,6 +73,12 @@ signoff: netlists banks layout $(VENV)/ready
 # waveform plot for the documentation
 plot: netlists banks $(VENV)/ready
 	cd scripts && $(abspath $(PYTHON)) plot_conversion.py
+
+# model transfer and INL plots for the datasheet, from a sign-off run's model folder
+MODEL_RUNS ?= $(BUILD)/signoff/arccap/spec/model
+
+model-plots: $(VENV)/ready
+	cd scripts && $(abspath $(PYTHON)) plot_model.py $(abspath $(MODEL_RUNS))
 
 # block benches at the corner crossings, run by hand; logs in build/crossings
 CROSSINGS        := fast_hot_low slow_hot_low fast_cold_high slow_cold_passives_low fast_hot_passives_high

@@ -24,54 +24,14 @@ comparator_offset -- StrongARM input offset by bisection
 * row holds the mean plus and minus 3 sigma within +-55 mV.
 
 .option num_threads=1
-.param offset=0
-
-* ---------------------------------------------------------------- supplies
-
-Vdd   vdd 0 {vdd}
-Vss   vss 0 0
-
-* ---------------------------------------------------------------- clock
-
-* one decision at 20 ns, through 50 ohm into the driving buffer as CMPCLK
-* reaches the comparator in the core
-Vclk  clksrc vss PULSE(0 {vdd} 20n 2n 2n 498n 1000n)
-Rclk  clksrc clkin 50
-Cclk  clkin vss 2p
-Xclk  clkin vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
-Cwire clk vss 10f
-
-* ---------------------------------------------------------------- inputs
-
-* INP is the top plate (1.35 pF) and INN the reference with its 20 pF, each
-* through 1 kohm from a bench source
-Vref  refsrc vss 0.9
-Rref  refsrc inn 1k
-Cref  inn vss 20p
-Vinp  insrc vss {0.9 + offset}
-Rinp  insrc inp 1k
-Cinp  inp vss 1.35p
-
-* ---------------------------------------------------------------- comparator
-
-Xdut  inp inn clk out vdd vss arccap_comparator
-Xload out vss vss vdd vdd outbuf sky130_fd_sc_hd__buf_2
+.include $ROOT/benches/comparator_fixture.inc
 
 * ---------------------------------------------------------------- offset
 
 .control
 set num_threads=1
-op
-let threshold_level = v(vdd)/2
-let threshold_low = -80m
-let threshold_high = 80m
 let threshold_steps = 12
-let threshold_timestep = 0.1n
-let threshold_stop = 32n
-let threshold_read = 30n
-set threshold_parameter = offset
-set threshold_output = out
-.include $ROOT/benches/measure_threshold.inc
+.include $ROOT/benches/measure_comparator_offset.inc
 let offset_mv = threshold_value*1e3
 echo offset_mv = $&offset_mv
 .endc

@@ -211,7 +211,26 @@ module arccap_sequencer #(
     // Comparator clock
     // -------------------------------------------------------------------------
 
-    // enable changes only at the falling edge, so the gated clock cannot glitch
-    assign CMPCLK = CLK & enable;
+    // The enable changes only at the falling edge, so the gated clock cannot
+    // glitch. Synthesis takes the kit's latch clock gate, whose enable checks
+    // STA times against CLK, and simulation models the same latch.
+    logic gated_clock;
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 comparator_gate (.CLK(CLK), .GATE(enable), .GCLK(gated_clock));
+`else
+    logic enable_held;
+
+    always_latch
+        if (!CLK)
+            enable_held = enable;
+
+    assign gated_clock = CLK & enable_held;
+`endif
+
+    // The latch holds through a reset while CLK is high, so the enable ends
+    // the pulse. It cannot glitch here, because the enable rises only after a
+    // cycle in which the gated clock stayed low.
+    assign CMPCLK = gated_clock & enable;
 
 endmodule

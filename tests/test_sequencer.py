@@ -1,41 +1,195 @@
 # =============================================================================
-# test_sequencer.py  --  Icarus testbench of the sequencer
+# test_sequencer.py  --  sequencer testbench and its command
 # =============================================================================
 
-import re
+import os
+import pathlib
+import shutil
 import subprocess
-from pathlib import Path
+import sys
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / "arccap_sequencer.sv", ROOT / "tests" / "arccap_sequencer_tb.sv"]
-SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import sequencer_bench  # noqa: E402
+from sequencer_bench import BenchError  # noqa: E402
+
+FAULT = ROOT / "tests" / "faults" / "fine_sense.patch"
+SCRIPT = ROOT / "scripts" / "sequencer_bench.py"
 
 
-def run_bench(folder, settle_cycles):
-    image = folder / f"sequencer_{settle_cycles}.vvp"
-    build = subprocess.run(
-        ["iverilog", "-g2012", f"-Parccap_sequencer_tb.SETTLE_CYCLES={settle_cycles}",
-         "-o", str(image), *map(str, SOURCES)],
-        capture_output=True, text=True)
-    assert build.returncode == 0, f"iverilog failed:\n{build.stderr}"
-
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    assert run.returncode == 0, f"vvp failed:\n{run.stderr}"
-    return run.stdout
+def copy_project(target, skip=()):
+    """Copy of the files that the bench reads, less those in skip."""
+    for relative in sequencer_bench.SOURCES + list(sequencer_bench.SUITES.values()):
+        if relative in skip:
+            continue
+        (target / relative).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / relative, target / relative)
+    return target
 
 
-# 22-cycle schedule with one settling cycle before coarse decisions 2 to 5
+def edit_sequencer(root, old, new):
+    path = root / "rtl" / "arccap_sequencer.sv"
+    text = path.read_text()
+    assert text.count(old) == 1, f"no single '{old}' in the sequencer"
+    path.write_text(text.replace(old, new))
+
+
+def failed_lines(output):
+    return [line for line in output.splitlines() if line.startswith("FAIL ")]
+
+
+def bench_text(failures, listed=None, checks=100):
+    listed = failures if listed is None else listed
+    return ("".join(f"FAIL case {index}\n" for index in range(listed))
+            + f"conversions = 62\nchecks = {checks}\nfailures = {failures}\n")
+
+
+# ---------------------------------------------------------------- clean RTL
+
+@pytest.mark.parametrize("suite, conversions", [("design", 62), ("skewed", 200)])
 @pytest.mark.parametrize("settle_cycles", [0, 1])
-def test_sequencer_bench(tmp_path, settle_cycles):
-    output = run_bench(tmp_path, settle_cycles)
-    lines = [line.strip() for line in output.splitlines() if line.strip()]
-    summaries = [SUMMARY.match(line) for line in lines]
-    summaries = [match for match in summaries if match]
-    assert summaries, f"no summary line in the bench output:\n{output}"
+def test_bench_passes(tmp_path, settle_cycles, suite, conversions):
+    image = sequencer_bench.compile_bench(ROOT, tmp_path, settle_cycles)
+    output = sequencer_bench.run_suite(ROOT, image, suite, tmp_path / "bench.log")
+    assert sequencer_bench.read_failures(output) == 0, "\n".join(failed_lines(output))
+    assert f"conversions = {conversions}" in output.splitlines()
 
-    passed, failed = map(int, summaries[-1].groups())
-    failures = [line for line in lines if line.startswith("FAIL")]
-    assert failed == 0 and not failures, "\n".join(failures)
-    assert passed > 0
+
+def test_command_prints_sum(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "failures = 0\n"
+    assert len(list(tmp_path.glob("sequencer_*.log"))) == 4
+
+
+@pytest.mark.parametrize("arguments", [[], ["+suite=nosuch"]])
+def test_bench_refuses_missing_suite(tmp_path, arguments):
+    image = sequencer_bench.compile_bench(ROOT, tmp_path, 0)
+    parameters = ROOT / sequencer_bench.SUITES["design"]
+    result = subprocess.run(["vvp", "-n", str(image), f"+parameters={parameters}", *arguments],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+
+# ---------------------------------------------------------------- reading
+
+def test_read_failures_counts_listed_lines():
+    assert sequencer_bench.read_failures(bench_text(3)) == 3
+    assert sequencer_bench.read_failures(bench_text(0)) == 0
+
+
+@pytest.mark.parametrize("order", [(2, 0, 5, 0), (0, 5, 0, 2)])
+def test_runs_add_up(tmp_path, monkeypatch, order):
+    outputs = iter(order)
+    monkeypatch.setattr(sequencer_bench, "compile_bench",
+                        lambda root, folder, settle_cycles: tmp_path / "image.vvp")
+    monkeypatch.setattr(sequencer_bench, "run_suite",
+                        lambda root, image, suite, log: bench_text(next(outputs)))
+    assert sequencer_bench.bench_failures(ROOT, tmp_path) == 7
+
+
+@pytest.mark.parametrize("text", [
+    "conversions = 62\nchecks = 100\n",
+    "",
+    "checks = 100\nfailures = two\n",
+    "checks = 100\nfailures = -1\n",
+    "checks = 100\nfailures = 1.5\n",
+    "checks = 100\nfailures =\n",
+    "checks = 100\nfailures = 0\nfailures = 0\n",
+    "failures = 0\n",
+    "checks = 0\nfailures = 0\n",
+])
+def test_missing_or_garbled_figure_fails(text):
+    with pytest.raises(BenchError):
+        sequencer_bench.read_failures(text)
+
+
+@pytest.mark.parametrize("failures, listed", [(0, 1), (2, 1)])
+def test_count_must_match_listed_lines(failures, listed):
+    with pytest.raises(BenchError, match="lists"):
+        sequencer_bench.read_failures(bench_text(failures, listed))
+
+
+def test_compile_failure_fails(tmp_path):
+    root = copy_project(tmp_path / "project")
+    bench = root / "benches" / "sequencer_tb.sv"
+    bench.write_text(bench.read_text().replace("endmodule", ""))
+    with pytest.raises(BenchError, match="iverilog"):
+        sequencer_bench.bench_failures(root, tmp_path)
+
+
+def test_missing_parameters_fail(tmp_path):
+    root = copy_project(tmp_path / "project", skip=[sequencer_bench.SUITES["skewed"]])
+    with pytest.raises(BenchError, match="vvp failed"):
+        sequencer_bench.bench_failures(root, tmp_path)
+
+
+def test_command_fails_without_its_sources(tmp_path):
+    root = copy_project(tmp_path / "project", skip=["model/arccap_model.sv"])
+    (root / "scripts").mkdir()
+    shutil.copy(SCRIPT, root / "scripts")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "scripts/sequencer_bench.py"], cwd=root,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "failures =" not in result.stdout
+
+
+# ---------------------------------------------------------------- planted bugs
+
+def test_planted_fine_sense_fault(tmp_path):
+    root = copy_project(tmp_path / "project")
+    result = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=root,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    folder = tmp_path / "run"
+    folder.mkdir()
+    assert sequencer_bench.bench_failures(root, folder) > 0
+    fine = [line for log in folder.glob("*.log") for line in failed_lines(log.read_text())
+            if "fine code" in line]
+    assert fine
+
+
+# Each edit is a deliberate test bug in a copy of the sequencer, with the
+# words that the bench must then print in one of its FAIL lines.
+SCHEDULE_BUGS = {
+    "sampling switch opens a cycle early": (
+        "localparam int SAMPLE_OPEN = COARSE_6 + 2;",
+        "localparam int SAMPLE_OPEN = COARSE_6 + 1;",
+        "SMP edges"),
+    "comparator clocked in the residue cycle": (
+        "enable <= busy && is_decision(int'(cycle) + 1);",
+        "enable <= busy && (is_decision(int'(cycle) + 1) || cycle == COARSE_6);",
+        "CMPCLK edges"),
+    "DONE a cycle late": (
+        "localparam int FINE_LAST   = FINE_FIRST + 7;",
+        "localparam int FINE_LAST   = FINE_FIRST + 8;",
+        "DONE edges"),
+    "OVER missing at fine code 0": (
+        "(F == 8'd0) || (F == 8'd255)",
+        "(F == 8'd255)",
+        "-40.000 fF: OVER 0, expected 1"),
+    "START taken in the last fine cycle": (
+        "        end else if (cycle == FINE_LAST) begin",
+        "        end else if (START && cycle == FINE_LAST - 1) begin\n"
+        "            cycle <= '0;\n"
+        "        end else if (cycle == FINE_LAST) begin",
+        "333.300 fF"),
+}
+
+
+@pytest.mark.parametrize("bug", list(SCHEDULE_BUGS))
+def test_schedule_bugs_are_caught(tmp_path, bug):
+    old, new, words = SCHEDULE_BUGS[bug]
+    root = copy_project(tmp_path / "project")
+    edit_sequencer(root, old, new)
+    image = sequencer_bench.compile_bench(root, tmp_path, 0)
+    output = sequencer_bench.run_suite(root, image, "design", tmp_path / "bench.log")
+    assert sequencer_bench.read_failures(output) > 0
+    assert any(words in line for line in failed_lines(output)), "\n".join(failed_lines(output))

@@ -1,0 +1,73 @@
+// =============================================================================
+// model_ramp.sv  --  conversions of a sensor list on the model
+// =============================================================================
+
+`timescale 1ns/1ps
+
+module model_ramp;
+
+    localparam real PERIOD = 1000.0;
+
+    logic        clk = 1'b0, rst_n = 1'b0, start = 1'b0;
+    logic [12:0] code;
+    logic [7:0]  span;
+    logic        done, over;
+    real         sensor = 0.0;
+
+    arccap_model converter (
+        .CLK(clk), .RST_N(rst_n), .START(start), .CAL(1'b0), .SENSOR_FF(sensor),
+        .CODE(code), .SPAN(span), .DONE(done), .OVER(over)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // -------------------------------------------------------------------------
+    // Sensor list in, codes out
+    // -------------------------------------------------------------------------
+
+    string sensors_path, codes_path, line;
+    int    sensors_file, codes_file, fields, count;
+    real   value;
+
+    initial begin
+        if (!$value$plusargs("sensors=%s", sensors_path))
+            $fatal(1, "model_ramp: no +sensors=FILE");
+        if (!$value$plusargs("codes=%s", codes_path))
+            $fatal(1, "model_ramp: no +codes=FILE");
+        sensors_file = $fopen(sensors_path, "r");
+        if (sensors_file == 0)
+            $fatal(1, "model_ramp: cannot open %s", sensors_path);
+        codes_file = $fopen(codes_path, "w");
+        if (codes_file == 0)
+            $fatal(1, "model_ramp: cannot write %s", codes_path);
+        $fdisplay(codes_file, "# sensor_ff code over");
+
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+
+        count = 0;
+        while ($fgets(line, sensors_file) > 0) begin
+            if (line.len() <= 1 || line.substr(0, 0) == "#")
+                continue;
+            fields = $sscanf(line, "%f", value);
+            if (fields != 1)
+                $fatal(1, "model_ramp: unparsed sensor line '%s'", line);
+
+            // START is taken on a rising edge while the sequencer is idle
+            @(negedge clk);
+            sensor = value;
+            start  = 1'b1;
+            @(negedge clk);
+            start  = 1'b0;
+            @(posedge done);
+            $fdisplay(codes_file, "%.6f %0d %0d", sensor, code, over);
+            count++;
+        end
+
+        $fclose(sensors_file);
+        $fclose(codes_file);
+        $display("model_ramp_conversions = %0d", count);
+        $finish;
+    end
+
+endmodule

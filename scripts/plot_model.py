@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+# =============================================================================
+# plot_model.py  --  transfer and INL plots from model runs
+# =============================================================================
+"""Draws doc/model_transfer.png and doc/model_inl.png from the codes files
+that the model bench leaves in a sign-off run folder (by default
+build/signoff/arccap/spec/model), noise off, every sample of every corner.
+"""
+
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+import model_bench    # noqa: E402
+import model_figures  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "slow", "fast")
+COLOURS = {"tt": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+CALIBRATION = 2 * model_bench.CALIBRATION_REPEATS
+
+
+def runs(folder, corner):
+    found = sorted(pathlib.Path(folder).glob(f"{corner}_sample_*/ramp_quiet.codes"),
+                   key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    if not found:
+        raise model_figures.FigureError(f"no model runs of corner {corner} in {folder}")
+    return found
+
+
+def main(argv):
+    folder = pathlib.Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/arccap/spec/model"
+    output = ROOT / "doc"
+
+    transfer, transfer_axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    inl, inl_axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    try:
+        for corner in CORNERS:
+            for number, path in enumerate(runs(folder, corner)):
+                sensor, code, _ = model_figures.read_codes(path)
+                errors = model_figures.calibrate(sensor[CALIBRATION:], code[CALIBRATION:],
+                                                 sensor[:CALIBRATION], code[:CALIBRATION])
+                label = corner if number == 0 else None
+                if number == 0:
+                    transfer_axes.plot(sensor[CALIBRATION:], code[CALIBRATION:], color=COLOURS[corner],
+                                       linewidth=1.0, label=corner)
+                inl_axes.plot(sensor[CALIBRATION:], errors, color=COLOURS[corner], linewidth=0.4,
+                              alpha=0.5, label=label)
+    except model_figures.FigureError as error:
+        print(f"plot_model: {error}", file=sys.stderr)
+        return 1
+
+    transfer_axes.set_xlabel("sensor (fF)")
+    transfer_axes.set_ylabel("code")
+    transfer_axes.set_title("Model transfer, first sample of each corner", fontsize=9)
+    transfer_axes.grid(True, linewidth=0.3)
+    transfer_axes.legend(fontsize=8)
+    transfer.tight_layout()
+    transfer.savefig(output / "model_transfer.png")
+
+    inl_axes.axhline(0.4, color="black", linewidth=0.6, linestyle="--")
+    inl_axes.axhline(-0.4, color="black", linewidth=0.6, linestyle="--")
+    inl_axes.set_xlabel("sensor (fF)")
+    inl_axes.set_ylabel("calibrated error (fF)")
+    inl_axes.set_title("Model INL, noise off, 12 samples a corner", fontsize=9)
+    inl_axes.grid(True, linewidth=0.3)
+    inl_axes.legend(fontsize=8)
+    inl.tight_layout()
+    inl.savefig(output / "model_inl.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
