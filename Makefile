@@ -12,7 +12,7 @@ LEAVES     := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS   := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEMHOME := $(abspath $(BUILD)/xschem-home)
 SEQUENCER  := rtl/arccap_sequencer.sv benches/arccap_bank.sv
-BANKS      := $(BUILD)/sim/arccap_bank5.vvp $(BUILD)/sim/arccap_bank1.vvp
+BANKS      := $(BUILD)/sim/arccap_bank1.vvp
 
 export PDK_ROOT
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -50,11 +50,7 @@ $(BUILD)/xschem/arccap_resamp.spice: cells/arccap_opamp.sch cells/arccap_opamp.s
 
 banks: $(BANKS)
 
-# five converters for each converter bench, one for the typical run
-$(BUILD)/sim/arccap_bank5.vvp: $(SEQUENCER)
-	@mkdir -p $(BUILD)/sim
-	iverilog -g2012 -s arccap_bank -P arccap_bank.N=5 -o $@ $(SEQUENCER)
-
+# one converter, since every conversion is its own ngspice run
 $(BUILD)/sim/arccap_bank1.vvp: $(SEQUENCER)
 	@mkdir -p $(BUILD)/sim
 	iverilog -g2012 -s arccap_bank -P arccap_bank.N=1 -o $@ $(SEQUENCER)

@@ -43,8 +43,11 @@ last column. A run named as a signoff row is part of every CI run.
      - Binary coarse MSBs made the INL near code 31 depend on units the 500 fF
        end point does not use, about 0.36 fF worst of 12 seeds at slow.
      - Seven thermometer groups of eight units in common centroid.
-     - Rows ``model_inl`` and ``model_enob`` with 12 seeds at every corner.
-       The model is not built yet and stands in the pending list.
+     - Rows ``model_inl`` and ``model_enob``: the model bench takes every
+       unit group's charge from a block run of the bridge under the
+       sample's mismatch draw, 12 seeds at every corner. The planted fault
+       tests/faults/thermometer_unit.patch (one unit left out of a group)
+       is caught by ``model_inl``.
    * - R4
      - serious
      - The noise budget left out the op-amp noise frozen on SENSE when the
@@ -72,8 +75,8 @@ last column. A run named as a signoff row is part of every CI run.
      - A reset switch with about 1 V across it while RES sits at a rail could
        leak 0.3 fF of charge at fast.
      - The reset is a T-switch whose middle node goes to VREF while open.
-     - The T-switch is built. The leakage figure at the fast corner with RES
-       at each rail is not built yet and stands in the pending list.
+     - Row ``reset_leakage``: the leakage bench holds RES at each rail for
+       6 us at fast and reads the charge leaked onto SENSE.
    * - R8
      - minor
      - 0 fF sat 0.5 Cu above code 0, so a small negative offset clipped.
@@ -210,3 +213,64 @@ is held by the row, test or run in the last column.
        gone, and the README names what ``make`` needs, takes its times from
        the last CI log and states that the power row excludes the logic.
      - Reading and the CI log.
+
+4. Findings of the model and logic work
+=======================================
+
+Building the model's block runs and the sequencer's flow brought up the
+cases below. None needed a change of circuit. Each is held by the row or
+run in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - M1
+     - minor
+     - The extracted amplifier moves RES by about 36 mV when RST opens and
+       MIL falls (39.9 mV at slow), against 1.8 mV on the schematic, and
+       RES takes about 0.7 us to settle from it. It uses that much of the
+       212 mV by which the coarse and fine ranges overlap.
+     - None needed: the step is a constant that calibration removes, and
+       the residue window stays inside the overlap with the op-amp and
+       comparator offsets added.
+     - The model takes the step from its settling block run
+       (``reset_step_v``), so rows ``model_inl``, ``model_enob`` and
+       ``model_agreement`` carry it.
+   * - M2
+     - minor
+     - RES leaves the high rail slowly (70 mV in the first 0.2 us of the
+       settling block run, and 28 mV in 500 ns in a conversion of 250 fF
+       at tt where the new target stayed above VREF). The model slews at
+       one rate both ways, so it is optimistic after a trial that rails
+       RES high.
+     - None needed: a decision taken while RES is still coming down from
+       the high rail is right wherever the new target is above VREF, and a
+       target below VREF drives the amplifier hard. A wrong decision of
+       under 0.5 Cu is absorbed by the fine range.
+     - Transistor rows ``error_40`` (trials that rail RES high and are then
+       kept), ``saturation_recovery`` and ``model_agreement`` at every
+       corner.
+   * - M3
+     - minor
+     - CMPCLK was the clock ANDed with an enable, which OpenSTA does not
+       time when no register sits behind the gate.
+     - Synthesis takes the kit's latch clock gate, and simulation models
+       the same latch.
+     - Rows ``slack_setup_slow``, ``slack_hold_slow``, ``slack_setup_fast``
+       and ``slack_hold_fast`` from the flow's STA, which times the gate's
+       enable.
+   * - M4
+     - minor
+     - RST_N is asynchronous with no synchroniser, and the benches release
+       it on a falling edge, which races the falling-edge registers.
+     - None needed while START is low at release, because every register
+       then keeps its reset value on either side of the race. RST_N is a
+       false path in the flow's constraints.
+     - Row ``sequencer_reset``: the reset testbench releases RST_N and
+       counts outputs that are X or Z through two conversions.

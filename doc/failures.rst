@@ -188,6 +188,23 @@ The sequencer, its co-simulation and the converter benches failed as follows.
    * - Sequencer testbench checks failed at falling edges.
      - The checks raced the non-blocking updates of the same edge.
      - Checks are made 1 ns after the edge.
+   * - The five-converter decks took 12 to 16 min of CPU a corner with the
+       extracted amplifier, and ``convert`` at slow was the critical path
+       of CI (16.5 min).
+     - Five converters in one matrix share every time step.
+     - Each conversion of a set runs as its own ngspice process, all five
+       at once (scripts/convert_set.py).
+   * - A single conversion of 0 fF at tt read code 183 at the default
+       tolerance, 182 at ``reltol=1e-4`` and 181 at 3e-5, 1e-5 and 1e-6.
+       As a calibration point this moves every calibrated error by up to
+       0.17 fF.
+     - Time-step error of the transient, not the circuit. The old
+       five-converter deck read 182.
+     - The converter benches and the agreement bench run at
+       ``reltol=3e-5``, which costs 1.75 times the CPU of the default
+       (154 s against 88 s for one conversion at tt). The mismatch bench
+       stays at the default tolerance for CI time, so its figures carry up
+       to two codes of this error against their 0.4 fF limit.
 
 5. Measurement includes and hand-kept sources
 =============================================
@@ -284,3 +301,65 @@ The drawn residue amplifier failed as follows.
      - With less parasitic on C2 the gain is higher, so the output step is
        larger and the feedback factor lower.
      - None needed, within 1.8 us.
+
+7. Model, block runs and sequencer
+==================================
+
+The real-number model, the block runs that give it its parameters, the
+sequencer's testbenches and its flow failed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model read every parameter into the wrong slot, and vvp stopped
+       on an operand width mismatch.
+     - Icarus compares strings wrongly in a ``case`` statement, and has no
+       associative arrays.
+     - Names are looked up in a table of strings by a loop.
+   * - Equal thermometer groups read from -152.9 to -154.4 fC.
+     - ``meas integ`` of the holding source's current sums over time points.
+     - The current charges a 1 F capacitor, read before and after each edge,
+       at ``reltol=3e-4`` (0.02 fC left at 1e-3).
+   * - The reset step read 11.7 mV at ``reltol=1e-3`` against 35.2 mV at
+       1e-4 and 35.3 mV at 1e-5.
+     - The step comes from a few fC of charge injection that a loose
+       tolerance smears.
+     - The settling deck runs at 1e-4 with ``bypass`` off, which also moved
+       the time constant from 106.9 to 113.6 ns.
+   * - The operating point after the noise estimate had no ``v(sense)``.
+     - The save list of the noise runs carried over.
+     - ``delete all`` and a new save list before the operating point.
+   * - The sampling pedestal read 0.878 V of moving RES.
+     - It was read while RES still came back from the high rail.
+     - It is read after the small step, and the return step was dropped.
+   * - The check that RES sits on a rail failed at the high rail.
+     - The high rail creeps by 2.9 mV in 100 ns.
+     - The rail must hold within 10 mV over its last 100 ns.
+   * - The model bench stopped at every corner run without mismatch.
+     - signoff sets SIGNOFF_SEED empty when a row has no samples.
+     - An empty seed draws with seed 1.
+   * - The sequencer testbench counted a CMPCLK pulse before any conversion.
+     - A reset level set in its declaration gives Icarus no edge at time 0,
+       so the asynchronous reset never fired and the enable stayed unknown.
+     - RST_N starts unknown and falls at 1 ns.
+   * - STA left the gated comparator clock's enable untimed.
+     - OpenSTA infers a clock-gating check only where a register sits
+       behind the gate, and CMPCLK leaves the block. Data checks set by
+       hand became zero-cycle checks against the wrong edge.
+     - Synthesis takes the kit's latch clock gate (sky130_fd_sc_hd__dlclkp_1),
+       whose enable STA times, and simulation models the same latch.
+   * - The sequencer testbench failed its reset state with the clock gate.
+     - A latch closed while CLK is high keeps CMPCLK high through a reset.
+     - CMPCLK is the gate's output ANDed with the enable, which cannot
+       glitch because the enable only rises after a low gated clock.
+   * - The first flow run had five slew violations at slow.
+     - The inputs were given 2 ns edges against the slow Liberty's 1.5 ns.
+     - The clock has its 1.2 ns (20 to 80 %) and the other inputs are
+       driven by a buf_2, as the interface buffers do in silicon.
+   * - The logic power read about 1 mW and then NaN.
+     - A switching activity is taken against CMPCLK, which has no period.
+     - The activity is given as a density per ns.

@@ -1,42 +1,22 @@
 #!/usr/bin/env python3
 # =============================================================================
-# convert_figures.py  --  calibrated errors from a converter bench log
+# convert_figures.py  --  two-point calibration of converter codes
 # =============================================================================
-"""Two-point calibration of the converter bench's codes.
+"""Two-point calibration of a set of conversions.
 
-The bench prints, for each converter of the run, ``converter_LABEL_sensor_ff``,
-``converter_LABEL_code``, ``converter_LABEL_over`` and ``converter_LABEL_done``.
-The converters labelled 0 and 500 are the calibration points; every other
-label gets ``error_LABEL_ff``, the magnitude of its calibrated error in fF.
+Each conversion has a label and its sensor_ff, code, over and done. The
+labels 0 and 500 are the calibration points, and every other label gets
+error_LABEL_ff, the magnitude of its calibrated error in fF.
 """
-
-import os
-import re
-import sys
 
 import numpy as np
 
 CODE_MAX = 8191
-LINE = re.compile(r"^\s*converter_([A-Za-z0-9]+)_(sensor_ff|code|over|done)\s*=\s*(\S*)\s*$")
 FIELDS = ("sensor_ff", "code", "over", "done")
 
 
 class BenchLogError(Exception):
     pass
-
-
-def read_figures(text):
-    table = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        label, field, value = match.groups()
-        try:
-            table.setdefault(label, {})[field] = float(value)
-        except ValueError:
-            raise BenchLogError(f"unparsed value in line: {line.strip()}")
-    return table
 
 
 def converters(table):
@@ -77,22 +57,3 @@ def calibrate(table):
     results["headroom_ff"] = min(low["code"], CODE_MAX - high["code"]) / gain
     results["over_count"] = sum(int(entry["over"]) for entry in table.values())
     return results
-
-
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "run.log")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-        results = calibrate(converters(read_figures(text)))
-    except (OSError, BenchLogError) as error:
-        print(f"convert_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -3,6 +3,7 @@
 # convert_run.py  --  one transistor conversion in a run folder
 # =============================================================================
 
+import math
 import os
 import pathlib
 import re
@@ -13,7 +14,9 @@ DECK = ROOT / "benches" / "convert_one.sp"
 BANK = ROOT / "build" / "sim" / "arccap_bank1.vvp"
 
 FIELDS = ("sensor_ff", "code", "over", "done", "offset_uv")
+TIMING = ("conversion_us", "power_mw")
 LINE = re.compile(r"^converter_one_(\w+) = (\S+)\s*$", re.MULTILINE)
+TIMING_LINE = re.compile(r"^(conversion_us|power_mw) = (\S+)\s*$", re.MULTILINE)
 CODE_MAX = 8191
 
 
@@ -23,13 +26,18 @@ class ConversionError(Exception):
 
 # ---------------------------------------------------------------- run folder
 
-def prepare(folder, header_lines, cell_files, sensor_ff):
-    """Write the three small includes that benches/convert_one.sp reads."""
+def prepare(folder, header_lines, cell_files, sensor):
+    """Write the three small includes that benches/convert_one.sp reads.
+
+    The sensor is a number in fF, or a SPICE expression in farads that may
+    use the deck's own parameters (cu_cell).
+    """
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text("\n".join(header_lines) + "\n")
     (folder / "cells.spice").write_text("".join(f".include {path}\n" for path in cell_files))
-    (folder / "sensor.spice").write_text(f".param sensor = {sensor_ff}f\n")
+    value = f"{{{sensor}}}" if isinstance(sensor, str) else f"{sensor}f"
+    (folder / "sensor.spice").write_text(f".param sensor = {value}\n")
     bank = folder / BANK.name
     if bank.is_symlink() or bank.exists():
         bank.unlink()
@@ -54,11 +62,14 @@ def simulate(folder):
 
 def read_converter(log_text):
     values = {}
-    for name, text in LINE.findall(log_text):
-        try:
-            values[name] = float(text)
-        except ValueError:
-            raise ConversionError(f"unparsed converter_one_{name}: {text}")
+    for pattern in (LINE, TIMING_LINE):
+        for name, text in pattern.findall(log_text):
+            try:
+                values[name] = float(text)
+            except ValueError:
+                raise ConversionError(f"unparsed {name}: {text}")
+            if not math.isfinite(values[name]):
+                raise ConversionError(f"{name} is not finite: {text}")
     missing = [name for name in FIELDS if name not in values]
     if missing:
         raise ConversionError(f"the run printed no {', '.join(missing)}")

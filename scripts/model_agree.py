@@ -5,7 +5,7 @@
 """Command bench: the same corner on the transistors and on the model.
 
 The transistor converter (extracted residue amplifier) converts 0, 250 and
-500 fF. The block runs of this corner give the model its parameters, and the
+500 fF at the tolerance of the converter benches. The block runs of this corner give the model its parameters, and the
 model converts the same three values with its noise off, because transistor
 transients carry no noise. Each side is calibrated on its own 0 and 500 fF
 codes, and gap_250_ff is the size of the difference of the two readings.
@@ -17,8 +17,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import convert_figures
-import convert_mismatch
 import convert_run
+import convert_set
 import model_bench
 import model_figures
 import model_parameters
@@ -36,7 +36,9 @@ def reading_250(codes):
 
 def transistor_codes(folder):
     with ThreadPoolExecutor(len(SENSORS_FF)) as pool:
-        runs = list(pool.map(lambda sensor: convert_mismatch.convert(folder, int(sensor)), SENSORS_FF))
+        runs = list(pool.map(lambda sensor: convert_set.convert(folder, f"{sensor:g}", sensor,
+                                                                 [convert_set.TOLERANCE]),
+                             SENSORS_FF))
     for sensor, figures in zip(SENSORS_FF, runs):
         if figures["over"]:
             raise model_figures.FigureError(f"the transistor conversion of {sensor} fF raised OVER")

@@ -6,8 +6,8 @@
 
 The block runs write model.parameters in the run folder. The model then
 converts 16 times each at 0 and 500 fF for the two-point calibration and a
-0.1 fF ramp over 0 to 500 fF, once with its noise on and once with it off.
-INL is read with the noise off and ENOB with it on.
+ramp of 2001 points over 0 to 500 fF, once with its noise on and once with
+it off. INL is read with the noise off and ENOB with it on.
 """
 
 import os
@@ -25,8 +25,8 @@ SOURCES = [ROOT / "rtl" / "arccap_sequencer.sv",
            ROOT / "benches" / "model_ramp.sv"]
 
 CALIBRATION_REPEATS = 16
-RAMP_POINTS = 5001
-RAMP_STEP_FF = 0.1
+RAMP_POINTS = 2001
+RAMP_STEP_FF = 0.25
 
 
 class ModelError(Exception):

@@ -11,6 +11,7 @@ import pathlib
 import sys
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -32,24 +33,40 @@ def runs(folder, corner):
     return found
 
 
+def corner_errors(folder, corner):
+    """Sensor values and the calibrated error of every sample of a corner."""
+    sensors, errors = None, []
+    for path in runs(folder, corner):
+        sensor, code, _ = model_figures.read_codes(path)
+        errors.append(model_figures.calibrate(sensor[CALIBRATION:], code[CALIBRATION:],
+                                              sensor[:CALIBRATION], code[:CALIBRATION]))
+        if sensors is None:
+            sensors = sensor[CALIBRATION:]
+        elif len(sensor[CALIBRATION:]) != len(sensors):
+            raise model_figures.FigureError(f"{path} holds another ramp than the first sample")
+    return sensors, np.array(errors)
+
+
 def main(argv):
     folder = pathlib.Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/arccap/spec/model"
     output = ROOT / "doc"
 
     transfer, transfer_axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
-    inl, inl_axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    inl, inl_axes = plt.subplots(len(CORNERS), 1, sharex=True, figsize=(5.0, 5.4), dpi=100)
     try:
-        for corner in CORNERS:
-            for number, path in enumerate(runs(folder, corner)):
-                sensor, code, _ = model_figures.read_codes(path)
-                errors = model_figures.calibrate(sensor[CALIBRATION:], code[CALIBRATION:],
-                                                 sensor[:CALIBRATION], code[:CALIBRATION])
-                label = corner if number == 0 else None
-                if number == 0:
-                    transfer_axes.plot(sensor[CALIBRATION:], code[CALIBRATION:], color=COLOURS[corner],
-                                       linewidth=1.0, label=corner)
-                inl_axes.plot(sensor[CALIBRATION:], errors, color=COLOURS[corner], linewidth=0.4,
-                              alpha=0.5, label=label)
+        for axes, corner in zip(inl_axes, CORNERS):
+            sensor, errors = corner_errors(folder, corner)
+            first = model_figures.read_codes(runs(folder, corner)[0])
+            transfer_axes.plot(first[0][CALIBRATION:], first[1][CALIBRATION:], color=COLOURS[corner],
+                               linewidth=1.0, label=corner)
+            axes.fill_between(sensor, errors.min(axis=0), errors.max(axis=0), color=COLOURS[corner],
+                              alpha=0.35, linewidth=0, label=f"{corner}, {len(errors)} samples")
+            axes.axhline(0.4, color="black", linewidth=0.6, linestyle="--")
+            axes.axhline(-0.4, color="black", linewidth=0.6, linestyle="--")
+            axes.set_ylim(-0.5, 0.5)
+            axes.set_ylabel("error (fF)", fontsize=8)
+            axes.grid(True, linewidth=0.3)
+            axes.legend(fontsize=7, loc="lower right")
     except model_figures.FigureError as error:
         print(f"plot_model: {error}", file=sys.stderr)
         return 1
@@ -62,13 +79,8 @@ def main(argv):
     transfer.tight_layout()
     transfer.savefig(output / "model_transfer.png")
 
-    inl_axes.axhline(0.4, color="black", linewidth=0.6, linestyle="--")
-    inl_axes.axhline(-0.4, color="black", linewidth=0.6, linestyle="--")
-    inl_axes.set_xlabel("sensor (fF)")
-    inl_axes.set_ylabel("calibrated error (fF)")
-    inl_axes.set_title("Model INL, noise off, 12 samples a corner", fontsize=9)
-    inl_axes.grid(True, linewidth=0.3)
-    inl_axes.legend(fontsize=8)
+    inl_axes[0].set_title("Calibrated error, noise off, least to greatest of the samples", fontsize=9)
+    inl_axes[-1].set_xlabel("sensor (fF)")
     inl.tight_layout()
     inl.savefig(output / "model_inl.png")
     return 0

@@ -1,5 +1,5 @@
 # =============================================================================
-# test_convert_figures.py  --  calibration script against known logs
+# test_convert_figures.py  --  two-point calibration on known codes
 # =============================================================================
 
 import pathlib
@@ -18,28 +18,21 @@ def ideal_code(sensor_ff, cu=CU):
     return round(128 * sensor_ff / cu + 192)
 
 
-def log_for(points, over=None):
+def table_for(points, over=None):
     over = over or {}
-    lines = ["ngspice banner", "done_time = 2.05e-05", "code_250 = 17"]
-    for label, sensor, code in points:
-        lines += [
-            f"converter_{label}_sensor_ff = {sensor}",
-            f"converter_{label}_code = {code}",
-            f"converter_{label}_over = {over.get(label, 0)}",
-            f"converter_{label}_done = 1",
-        ]
-    return "\n".join(lines)
+    return {label: {"sensor_ff": sensor, "code": code, "over": over.get(label, 0), "done": 1}
+            for label, sensor, code in points}
 
 
-def run(text):
-    return cf.calibrate(cf.converters(cf.read_figures(text)))
+def run(table):
+    return cf.calibrate(cf.converters(table))
 
 
 # ---------------------------------------------------------------- known answers
 
 def test_ideal_codes_read_back_within_half_a_code():
     points = [(str(s), s, ideal_code(s)) for s in (0, 40, 250, 480, 500)]
-    result = run(log_for(points))
+    result = run(table_for(points))
     assert result["gain_codes_per_ff"] == pytest.approx(128 / CU, rel=2e-3)
     for label in ("40", "250", "480"):
         assert result[f"error_{label}_ff"] < 0.5 * CU / 128
@@ -49,31 +42,31 @@ def test_known_error_has_its_size_and_sign():
     # 250 fF reads 13 codes high: 13 / 12.64 codes per fF = 1.03 fF
     points = [(str(s), s, ideal_code(s)) for s in (0, 40, 250, 480, 500)]
     points[2] = ("250", 250, ideal_code(250) + 13)
-    result = run(log_for(points))
+    result = run(table_for(points))
     gain = result["gain_codes_per_ff"]
     assert result["signed_250_ff"] == pytest.approx(13 / gain, abs=0.05)
     assert result["signed_250_ff"] > 0
     assert result["error_250_ff"] == pytest.approx(1.03, abs=0.05)
 
     points[2] = ("250", 250, ideal_code(250) - 13)
-    assert run(log_for(points))["signed_250_ff"] < 0
+    assert run(table_for(points))["signed_250_ff"] < 0
 
 
 def test_gain_error_is_removed_by_calibration():
     # a converter with half the nominal gain still reads true after calibration
     points = [(str(s), s, round(64 * s / CU + 192)) for s in (0, 40, 250, 480, 500)]
-    result = run(log_for(points))
+    result = run(table_for(points))
     assert result["gain_codes_per_ff"] == pytest.approx(64 / CU, rel=3e-3)
     assert result["error_max_ff"] < CU / 64
 
 
 def test_headroom_takes_the_nearer_end():
     low_end = [("0", 0, 192), ("500", 500, 6512), ("40", 40, 698)]
-    result = run(log_for(low_end))
+    result = run(table_for(low_end))
     assert result["headroom_ff"] == pytest.approx(192 / result["gain_codes_per_ff"])
 
     high_end = [("0", 0, 1900), ("500", 500, 8091), ("40", 40, 2395)]
-    result = run(log_for(high_end))
+    result = run(table_for(high_end))
     assert result["headroom_ff"] == pytest.approx(100 / result["gain_codes_per_ff"])
 
 
@@ -82,55 +75,42 @@ def test_worst_error_is_picked_in_either_order():
     first = {**base, 40: base[40] + 5, 480: base[480] - 2}
     second = {**base, 40: base[40] + 2, 480: base[480] - 5}
     for codes, worst in ((first, "40"), (second, "480")):
-        result = run(log_for([(str(s), s, c) for s, c in codes.items()]))
+        result = run(table_for([(str(s), s, c) for s, c in codes.items()]))
         assert result["error_max_ff"] == result[f"error_{worst}_ff"]
         assert result["error_max_ff"] == pytest.approx(5 / result["gain_codes_per_ff"], abs=0.05)
 
 
 def test_over_flags_are_counted():
     points = [(str(s), s, ideal_code(s)) for s in (0, 250, 500)]
-    assert run(log_for(points, over={"250": 1}))["over_count"] == 1
+    assert run(table_for(points, over={"250": 1}))["over_count"] == 1
 
 
 # ---------------------------------------------------------------- bad input fails
 
 def test_missing_calibration_point_fails():
     with pytest.raises(cf.BenchLogError):
-        run(log_for([("0", 0, 192), ("250", 250, 3352)]))
+        run(table_for([("0", 0, 192), ("250", 250, 3352)]))
 
 
 def test_missing_field_fails():
-    text = log_for([(str(s), s, ideal_code(s)) for s in (0, 250, 500)])
-    text = "\n".join(line for line in text.splitlines() if line != "converter_250_done = 1")
+    table = table_for([(str(s), s, ideal_code(s)) for s in (0, 250, 500)])
+    del table["250"]["done"]
     with pytest.raises(cf.BenchLogError):
-        run(text)
+        run(table)
 
 
-def test_garbled_value_fails():
-    text = log_for([(str(s), s, ideal_code(s)) for s in (0, 250, 500)])
-    text = text.replace("converter_250_code = ", "converter_250_code = 33x")
-    with pytest.raises(cf.BenchLogError):
-        run(text)
+def test_missing_done_fails():
+    table = table_for([(str(s), s, ideal_code(s)) for s in (0, 250, 500)])
+    table["250"]["done"] = 0
+    with pytest.raises(cf.BenchLogError, match="DONE"):
+        run(table)
 
 
 def test_code_outside_thirteen_bits_fails():
     with pytest.raises(cf.BenchLogError):
-        run(log_for([("0", 0, 192), ("250", 250, 9000), ("500", 500, 6512)]))
+        run(table_for([("0", 0, 192), ("250", 250, 9000), ("500", 500, 6512)]))
 
 
 def test_falling_calibration_fails():
     with pytest.raises(cf.BenchLogError):
-        run(log_for([("0", 0, 6512), ("250", 250, 3352), ("500", 500, 192)]))
-
-
-def test_missing_log_file_fails(tmp_path):
-    assert cf.main(["convert_figures", str(tmp_path)]) == 1
-
-
-def test_log_file_gives_figures(tmp_path, capsys):
-    points = [(str(s), s, ideal_code(s)) for s in (0, 40, 250, 480, 500)]
-    (tmp_path / "run.log").write_text(log_for(points))
-    assert cf.main(["convert_figures", str(tmp_path)]) == 0
-    printed = capsys.readouterr().out
-    for name in ("error_40_ff", "error_250_ff", "error_480_ff", "error_max_ff", "headroom_ff"):
-        assert f"{name} = " in printed
+        run(table_for([("0", 0, 6512), ("250", 250, 3352), ("500", 500, 192)]))

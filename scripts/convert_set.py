@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+# =============================================================================
+# convert_set.py  --  calibrated conversions, one ngspice run each
+# =============================================================================
+"""Command bench: a named set of conversions at the corner.
+
+The set is the argument (convert or convert_cases). Each conversion runs
+benches/convert_one.sp as its own ngspice process, all of a set at once, and
+the codes of 0 and 500 fF calibrate the others.
+"""
+
+import os
+import pathlib
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import convert_figures
+import convert_run
+
+# label: sensor in fF, or a SPICE expression in farads. The recover sensor is
+# 46.45 coarse units of the corner (the deck's cu_cell), where trial 32
+# saturates the residue amplifier.
+SETS = {
+    "convert":       {"0": 0, "40": 40, "250": 250, "480": 480, "500": 500},
+    "convert_cases": {"0": 0, "208": 208.6, "258": 258.5, "recover": "46.45*cu_cell", "500": 500},
+}
+
+# conversion that gives conversion_us and power_mw
+TIMED = {"convert": "250", "convert_cases": "208"}
+
+# equal draws agree to well under 1 uV; one device of another draw moves it by mV
+OFFSET_AGREEMENT_UV = 5.0
+
+# At the default reltol of 1e-3 the 0 fF code at tt lands two codes (0.17 fF
+# after calibration) away from the code that 3e-5, 1e-5 and 1e-6 agree on.
+TOLERANCE = ".option reltol=3e-5"
+
+
+# ---------------------------------------------------------------- conversions
+
+def convert(folder, label, sensor, options=()):
+    header = [f".include {os.environ['SIGNOFF_HEADER']}", *options]
+    run_folder = convert_run.prepare(pathlib.Path(folder) / f"sensor_{label}", header,
+                                     [os.environ["SIGNOFF_NETLIST"]], sensor)
+    return convert_run.simulate(run_folder)
+
+
+def run(folder, sensors, options=()):
+    with ThreadPoolExecutor(len(sensors)) as pool:
+        runs = pool.map(lambda label: convert(folder, label, sensors[label], options), sensors)
+        return dict(zip(sensors, runs))
+
+
+# ---------------------------------------------------------------- figures
+
+def check_draws(results):
+    """The calibration holds only when every process simulated the same circuit,
+    which the op-amp offset held at the end of reset shows."""
+    offsets = {label: figures["offset_uv"] for label, figures in results.items()}
+    spread = max(offsets.values()) - min(offsets.values())
+    if spread > OFFSET_AGREEMENT_UV:
+        listing = ", ".join(f"{label}: {value:.3f} uV" for label, value in offsets.items())
+        raise convert_figures.BenchLogError(
+            f"the conversions saw different circuits or mismatch draws ({listing})")
+    return spread
+
+
+def figures(results, timed=None):
+    table = {label: {field: entry[field] for field in convert_figures.FIELDS}
+             for label, entry in results.items()}
+    calibrated = convert_figures.calibrate(convert_figures.converters(table))
+    calibrated["offset_spread_uv"] = check_draws(results)
+    calibrated["offset_uv"] = results["0"]["offset_uv"]
+    if timed is not None:
+        if timed not in results:
+            raise convert_figures.BenchLogError(f"the timed conversion {timed} is missing")
+        for name in convert_run.TIMING:
+            if name not in results[timed]:
+                raise convert_figures.BenchLogError(f"conversion {timed} printed no {name}")
+            calibrated[name] = results[timed][name]
+    return calibrated
+
+
+# ---------------------------------------------------------------- bench
+
+def bench(program, sensors, timed=None, options=()):
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        print(f"{program}: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        calibrated = figures(run(folder, sensors, options), timed)
+    except (convert_run.ConversionError, convert_figures.BenchLogError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in calibrated.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in SETS:
+        print(f"convert_set: name one set of {', '.join(SETS)}", file=sys.stderr)
+        return 1
+    return bench("convert_set", SETS[argv[1]], TIMED[argv[1]], [TOLERANCE])
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

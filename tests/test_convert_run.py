@@ -1,0 +1,45 @@
+# =============================================================================
+# test_convert_run.py  --  sensor include and timing figures of one conversion
+# =============================================================================
+
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
+
+import convert_run  # noqa: E402
+
+
+def log(conversion="18.502", power="0.465546"):
+    return ("converter_one_sensor_ff = 250\nconverter_one_code = 3353\n"
+            "converter_one_over = 0\nconverter_one_done = 1\n"
+            "converter_one_offset_uv = 758.0\n"
+            f"conversion_us = {conversion}\npower_mw = {power}\n")
+
+
+@pytest.mark.parametrize("sensor, line", [
+    (40, ".param sensor = 40f\n"),
+    (208.6, ".param sensor = 208.6f\n"),
+    ("46.45*cu_cell", ".param sensor = {46.45*cu_cell}\n"),
+])
+def test_sensor_include(tmp_path, sensor, line):
+    folder = convert_run.prepare(tmp_path / "run", ["* header"], [], sensor)
+    assert (folder / "sensor.spice").read_text() == line
+
+
+def test_timing_is_read():
+    figures = convert_run.read_converter(log())
+    assert (figures["conversion_us"], figures["power_mw"]) == (18.502, 0.465546)
+
+
+def test_timing_may_be_absent():
+    text = log().replace("conversion_us = 18.502\npower_mw = 0.465546\n", "")
+    assert "conversion_us" not in convert_run.read_converter(text)
+
+
+@pytest.mark.parametrize("text", [log(power="0.46x"), log(conversion="nan"), log(power="$&power_mw")])
+def test_bad_timing_fails(text):
+    with pytest.raises(convert_run.ConversionError):
+        convert_run.read_converter(text)
