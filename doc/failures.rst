@@ -195,16 +195,24 @@ The sequencer, its co-simulation and the converter benches failed as follows.
      - Each conversion of a set runs as its own ngspice process, all five
        at once (scripts/convert_set.py).
    * - A single conversion of 0 fF at tt read code 183 at the default
-       tolerance, 182 at ``reltol=1e-4`` and 181 at 3e-5, 1e-5 and 1e-6.
+       tolerance, 182 at ``reltol=1e-4`` and 181 at 5e-5, 3e-5, 1e-5 and
+       1e-6.
        As a calibration point this moves every calibrated error by up to
        0.17 fF.
      - Time-step error of the transient, not the circuit. The old
        five-converter deck read 182.
-     - The converter benches and the agreement bench run at
-       ``reltol=3e-5``, which costs 1.75 times the CPU of the default
-       (154 s against 88 s for one conversion at tt). The mismatch bench
+     - The converter bench and the agreement bench run at
+       ``reltol=5e-5``, which costs about 1.45 times the CPU of the default
+       (130 s against 88 s for one conversion at tt). The mismatch bench
        stays at the default tolerance for CI time, so its figures carry up
        to two codes of this error against their 0.4 fF limit.
+   * - CI took 1744 s, and the flow bench ran out of its 10 minutes.
+     - Eight sign-off jobs, each with up to five ngspice runs, loaded the
+       8 cores 31 deep, and the decision-band cases repeated the 0 and
+       500 fF conversions of the converter bench.
+     - The decision-band cases joined the converter bench (eight
+       conversions a corner), the tolerance went from 3e-5 to 5e-5, and
+       the flow has 20 minutes.
 
 5. Measurement includes and hand-kept sources
 =============================================

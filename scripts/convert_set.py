@@ -4,7 +4,9 @@
 # =============================================================================
 """Command bench: a named set of conversions at the corner.
 
-The set is the argument (convert or convert_cases). Each conversion runs
+The set is the argument. convert holds the specification's points (40, 250
+and 480 fF) and the review's cases (208.6 and 258.5 fF, and 46.45 coarse
+units, where trial 32 saturates the residue amplifier). Each conversion runs
 benches/convert_one.sp as its own ngspice process, all of a set at once, and
 the codes of 0 and 500 fF calibrate the others.
 """
@@ -17,23 +19,25 @@ from concurrent.futures import ThreadPoolExecutor
 import convert_figures
 import convert_run
 
-# label: sensor in fF, or a SPICE expression in farads. The recover sensor is
-# 46.45 coarse units of the corner (the deck's cu_cell), where trial 32
-# saturates the residue amplifier.
+# label: sensor in fF, or a SPICE expression in farads (the deck's cu_cell is
+# the corner's coarse unit)
 SETS = {
-    "convert":       {"0": 0, "40": 40, "250": 250, "480": 480, "500": 500},
-    "convert_cases": {"0": 0, "208": 208.6, "258": 258.5, "recover": "46.45*cu_cell", "500": 500},
+    "convert": {"0": 0, "40": 40, "208": 208.6, "250": 250, "258": 258.5,
+                "recover": "46.45*cu_cell", "480": 480, "500": 500},
 }
 
 # conversion that gives conversion_us and power_mw
-TIMED = {"convert": "250", "convert_cases": "208"}
+TIMED = {"convert": "250"}
+
+# conversions whose worst calibrated error is error_max_ff
+WORST_OF = {"convert": ("40", "250", "480")}
 
 # equal draws agree to well under 1 uV; one device of another draw moves it by mV
 OFFSET_AGREEMENT_UV = 5.0
 
 # At the default reltol of 1e-3 the 0 fF code at tt lands two codes (0.17 fF
-# after calibration) away from the code that 3e-5, 1e-5 and 1e-6 agree on.
-TOLERANCE = ".option reltol=3e-5"
+# after calibration) away from the code that 5e-5, 3e-5, 1e-5 and 1e-6 agree on.
+TOLERANCE = ".option reltol=5e-5"
 
 
 # ---------------------------------------------------------------- conversions
@@ -65,10 +69,15 @@ def check_draws(results):
     return spread
 
 
-def figures(results, timed=None):
+def figures(results, timed=None, worst_of=None):
     table = {label: {field: entry[field] for field in convert_figures.FIELDS}
              for label, entry in results.items()}
     calibrated = convert_figures.calibrate(convert_figures.converters(table))
+    if worst_of is not None:
+        missing = [label for label in worst_of if f"error_{label}_ff" not in calibrated]
+        if missing:
+            raise convert_figures.BenchLogError(f"no conversion of {', '.join(missing)} fF")
+        calibrated["error_max_ff"] = max(calibrated[f"error_{label}_ff"] for label in worst_of)
     calibrated["offset_spread_uv"] = check_draws(results)
     calibrated["offset_uv"] = results["0"]["offset_uv"]
     if timed is not None:
@@ -83,7 +92,7 @@ def figures(results, timed=None):
 
 # ---------------------------------------------------------------- bench
 
-def bench(program, sensors, timed=None, options=()):
+def bench(program, sensors, timed=None, options=(), worst_of=None):
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -91,7 +100,7 @@ def bench(program, sensors, timed=None, options=()):
         print(f"{program}: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        calibrated = figures(run(folder, sensors, options), timed)
+        calibrated = figures(run(folder, sensors, options), timed, worst_of)
     except (convert_run.ConversionError, convert_figures.BenchLogError) as error:
         print(f"{program}: {error}", file=sys.stderr)
         return 1
@@ -104,7 +113,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in SETS:
         print(f"convert_set: name one set of {', '.join(SETS)}", file=sys.stderr)
         return 1
-    return bench("convert_set", SETS[argv[1]], TIMED[argv[1]], [TOLERANCE])
+    return bench("convert_set", SETS[argv[1]], TIMED[argv[1]], [TOLERANCE], WORST_OF[argv[1]])
 
 
 if __name__ == "__main__":

@@ -75,17 +75,18 @@ def test_convert_set_gives_the_rows_figures(bench_env, monkeypatch, capsys):
     assert figures["power_mw"] == pytest.approx(0.425)
     assert figures["headroom_ff"] == pytest.approx(192 / gain(), rel=1e-3)
     assert figures["offset_spread_uv"] == 0 and figures["over_count"] == 0
-    assert "reltol=3e-5" in (bench_env / "sensor_0" / "header.spice").read_text()
+    assert "reltol=5e-5" in (bench_env / "sensor_0" / "header.spice").read_text()
 
 
-def test_cases_set_reads_the_recover_sensor_from_the_corner(bench_env, monkeypatch, capsys):
-    status, figures, _ = run_set(monkeypatch, capsys, "convert_cases", errors={"recover": -4})
+def test_review_cases_and_the_recover_sensor_from_the_corner(bench_env, monkeypatch, capsys):
+    status, figures, _ = run_set(monkeypatch, capsys, "convert", errors={"recover": -4})
     assert status == 0
     assert (bench_env / "sensor_recover" / "sensor.spice").read_text() == \
         ".param sensor = {46.45*cu_cell}\n"
     assert figures["signed_recover_ff"] == pytest.approx(-4 / gain(), abs=0.05)
     assert figures["error_208_ff"] < 0.05 and figures["error_258_ff"] < 0.05
-    assert figures["conversion_us"] == pytest.approx(18.2086)
+    # the review's cases stay out of the specification's worst error
+    assert figures["error_max_ff"] < 0.05
 
 
 @pytest.mark.parametrize("errors, worst", [
@@ -148,7 +149,7 @@ def test_timed_conversion_without_timing_fails():
 
 
 @pytest.mark.parametrize("argv", [["convert_set.py"], ["convert_set.py", "nokit"],
-                                  ["convert_set.py", "convert", "convert_cases"]])
+                                  ["convert_set.py", "convert", "convert"]])
 def test_unknown_set_fails(argv, capsys):
     assert cs.main(argv) == 1
     assert "name one set" in capsys.readouterr().err
@@ -158,3 +159,10 @@ def test_missing_environment_fails(bench_env, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER")
     assert cs.main(["convert_set.py", "convert"]) == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_worst_of_a_missing_conversion_fails():
+    results = {label: {"sensor_ff": float(label), "code": 192 + 12 * int(label), "over": 0,
+                       "done": 1, "offset_uv": 0.0} for label in ("0", "250", "500")}
+    with pytest.raises(convert_figures.BenchLogError, match="40"):
+        cs.figures(results, None, ("40", "250"))
