@@ -202,8 +202,8 @@ The sequencer, its co-simulation and the converter benches failed as follows.
      - Time-step error of the transient, not the circuit. The old
        five-converter deck read 182.
      - The converter bench and the agreement bench run at
-       ``reltol=5e-5``, which costs about 1.45 times the CPU of the default
-       (130 s against 88 s for one conversion at tt). The mismatch bench
+       ``reltol=3e-5``, which costs about 1.75 times the CPU of the default
+       (154 s against 88 s for one conversion at tt). The mismatch bench
        stays at the default tolerance for CI time, so its figures carry up
        to two codes of this error against their 0.4 fF limit.
    * - CI took 1744 s, and the flow bench ran out of its 10 minutes.
@@ -211,8 +211,13 @@ The sequencer, its co-simulation and the converter benches failed as follows.
        8 cores 31 deep, and the decision-band cases repeated the 0 and
        500 fF conversions of the converter bench.
      - The decision-band cases joined the converter bench (eight
-       conversions a corner), the tolerance went from 3e-5 to 5e-5, and
-       the flow has 20 minutes.
+       conversions a corner), and the flow has 20 minutes. CI then took
+       1458 s at ``reltol=5e-5``.
+   * - At ``reltol=5e-5`` the converter bench read error_40 at slow as
+       0.144 fF, against 0.052 fF at 3e-5 and 1e-5.
+     - The 40 fF code at slow is one code off at 5e-5, though the 0 fF code
+       at tt had settled there.
+     - The tolerance stays at 3e-5.
 
 5. Measurement includes and hand-kept sources
 =============================================

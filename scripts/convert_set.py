@@ -36,8 +36,9 @@ WORST_OF = {"convert": ("40", "250", "480")}
 OFFSET_AGREEMENT_UV = 5.0
 
 # At the default reltol of 1e-3 the 0 fF code at tt lands two codes (0.17 fF
-# after calibration) away from the code that 5e-5, 3e-5, 1e-5 and 1e-6 agree on.
-TOLERANCE = ".option reltol=5e-5"
+# after calibration) away from the code that 3e-5, 1e-5 and 1e-6 agree on, and
+# at 5e-5 the 40 fF code at slow still lands one code off.
+TOLERANCE = ".option reltol=3e-5"
 
 
 # ---------------------------------------------------------------- conversions

@@ -75,7 +75,7 @@ def test_convert_set_gives_the_rows_figures(bench_env, monkeypatch, capsys):
     assert figures["power_mw"] == pytest.approx(0.425)
     assert figures["headroom_ff"] == pytest.approx(192 / gain(), rel=1e-3)
     assert figures["offset_spread_uv"] == 0 and figures["over_count"] == 0
-    assert "reltol=5e-5" in (bench_env / "sensor_0" / "header.spice").read_text()
+    assert "reltol=3e-5" in (bench_env / "sensor_0" / "header.spice").read_text()
 
 
 def test_review_cases_and_the_recover_sensor_from_the_corner(bench_env, monkeypatch, capsys):
