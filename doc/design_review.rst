@@ -26,7 +26,7 @@ last column. A run named as a signoff row is part of every CI run.
      - HALF stays high through the coarse search and falls with the final D.
        The residue is centred, and F lies within 64 to 191.
      - Rows ``band_208`` and ``band_258``: transistor conversions of 208.6 and
-       258.5 fF in the convert_cases bench, within 0.2 fF after calibration at tt.
+       258.5 fF in the convert bench, within 0.2 fF after calibration at tt.
    * - R2
      - serious
      - The fine span did not track the coarse step over the capacitor corners
@@ -113,7 +113,7 @@ S2 is deferred with the mode that it concerns.
        second to fifth coarse decisions (22 cycles), tested in its Icarus
        bench.
      - Row ``saturation_recovery``: a sensor of 46.45 Cu of the corner in the
-       convert_cases bench (384.0 fF at fast, 470.3 fF at tt), within 0.2 fF
+       convert bench (384.0 fF at fast, 470.3 fF at tt), within 0.2 fF
        after calibration at every corner. The first schematic runs read
        0.043 (tt), 0.041 (slow) and 0.028 fF (fast), with no OVER. A
        single-converter run at fast outside CI, on the same sensor, ended the
@@ -274,3 +274,16 @@ run in the last column.
        false path in the flow's constraints.
      - Row ``sequencer_reset``: the reset testbench releases RST_N and
        counts outputs that are X or Z through two conversions.
+   * - M5
+     - serious
+     - A transistor conversion at ngspice's default tolerance read 0 fF at
+       tt two codes away from the code that tighter tolerances settle on,
+       which moves every calibrated error by up to 0.17 fF against the
+       0.2 fF limit.
+     - The converter bench and the agreement bench run at ``reltol=3e-5``,
+       where the codes of 0 fF at tt and 40 fF at slow match those at
+       1e-5. Each conversion runs as its own process to keep CI within
+       its time.
+     - Rows ``error_40`` to ``error_480``, ``band_208``, ``band_258``,
+       ``saturation_recovery`` and ``model_agreement``. The mismatch bench
+       stays at the default tolerance, as the design failures record.
