@@ -21,25 +21,25 @@ def case(name):
 # ---------------------------------------------------------------- routing, antennas and layout DRC
 
 def test_last_routing_pass_is_read():
-    assert flow.route_violations(case("flow_route_clean.log")) == 0
-    assert flow.route_violations(case("flow_route_dirty.log")) == 3
+    assert flow.route_violations(case("flow_route_clean.txt")) == 0
+    assert flow.route_violations(case("flow_route_dirty.txt")) == 3
 
 
 def test_antenna_check_after_repair_is_read():
-    assert flow.antenna_violations(case("flow_route_clean.log")) == 0
-    assert flow.antenna_violations(case("flow_route_dirty.log")) == 2
+    assert flow.antenna_violations(case("flow_route_clean.txt")) == 0
+    assert flow.antenna_violations(case("flow_route_dirty.txt")) == 2
 
 
 def test_unfinished_route_fails():
     with pytest.raises(flow.FlowError, match="no routing violation count"):
-        flow.route_violations(case("flow_route_unfinished.log"))
+        flow.route_violations(case("flow_route_unfinished.txt"))
     with pytest.raises(flow.FlowError, match="no antenna check"):
-        flow.antenna_violations(case("flow_route_unfinished.log"))
+        flow.antenna_violations(case("flow_route_unfinished.txt"))
 
 
 def test_garbled_routing_count_fails():
     with pytest.raises(flow.FlowError, match="not a count"):
-        flow.route_violations(case("flow_route_garbled.log"))
+        flow.route_violations(case("flow_route_garbled.txt"))
 
 
 def test_layout_drc_count_is_read():
@@ -68,32 +68,32 @@ def test_garbled_final_count_fails():
 
 
 def test_cell_usage_leaves_out_fill_and_taps():
-    usage = flow.cell_usage(case("flow_report.log"))
+    usage = flow.cell_usage(case("flow_report.txt"))
     assert usage == {"cells": 295, "flip_flops": 51, "area_um2": 3339.0}
 
 
 def test_missing_area_fails():
     with pytest.raises(flow.FlowError, match="no design area"):
-        flow.cell_usage(case("flow_report_no_area.log"))
+        flow.cell_usage(case("flow_report_no_area.txt"))
 
 
 # ---------------------------------------------------------------- slack
 
 def test_negative_slack_keeps_its_sign():
-    assert flow.worst_slacks(case("flow_sta_negative.log")) == (-0.1234, 0.8765)
+    assert flow.worst_slacks(case("flow_sta_negative.txt")) == (-0.1234, 0.8765)
 
 
-@pytest.mark.parametrize("name", ["flow_sta_worst_first.log", "flow_sta_worst_last.log"])
+@pytest.mark.parametrize("name", ["flow_sta_worst_first.txt", "flow_sta_worst_last.txt"])
 def test_worst_of_unequal_slacks_in_both_orders(name):
     assert flow.worst_slacks(case(name)) == (1.25, -0.05)
 
 
 def test_missing_hold_slack_fails():
     with pytest.raises(flow.FlowError, match="no worst hold slack"):
-        flow.worst_slacks(case("flow_sta_missing_hold.log"))
+        flow.worst_slacks(case("flow_sta_missing_hold.txt"))
 
 
-@pytest.mark.parametrize("name", ["flow_sta_garbled.log", "flow_sta_nan.log"])
+@pytest.mark.parametrize("name", ["flow_sta_garbled.txt", "flow_sta_nan.txt"])
 def test_garbled_slack_fails(name):
     with pytest.raises(flow.FlowError, match="setup slack is not"):
         flow.worst_slacks(case(name))

@@ -33,7 +33,7 @@ KNOWN = {
 
 
 def case_log(deck):
-    return (CASES / f"{deck}.log").read_text()
+    return (CASES / f"{deck}.txt").read_text()
 
 
 def all_values():
@@ -83,7 +83,7 @@ def test_figure_printed_twice_fails():
 
 def test_log_of_a_failed_run_fails():
     with pytest.raises(mp.ParameterError, match="measure_settle"):
-        mp.read_log("model_settling", (CASES / "model_settling_failed.log").read_text())
+        mp.read_log("model_settling", (CASES / "model_settling_failed.txt").read_text())
 
 
 def test_error_line_fails_even_with_every_figure():
@@ -152,7 +152,7 @@ def fake_ngspice(folder, failing=None):
     script.write_text(f"""#!/usr/bin/env python3
 import pathlib, sys
 deck = pathlib.Path(sys.argv[-1]).stem
-print(pathlib.Path({str(CASES)!r}, deck + ".log").read_text())
+print(pathlib.Path({str(CASES)!r}, deck + ".txt").read_text())
 sys.exit(1 if deck == {failing!r} else 0)
 """)
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
