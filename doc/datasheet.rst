@@ -400,7 +400,9 @@ the table below.
    * - 1
      - excite
      - RST opens on the rising edge. On the falling edge EXC and OFS rise,
-       the MSB trial falls and SMP closes.
+       MIL falls, the MSB trial falls and SMP closes. MIL switches only
+       internal op-amp nodes, so it falls with EXC rather than 100 ns after
+       RST.
    * - 2 to 7
      - coarse
      - Compare at each rising edge, keep or drop the trial and set the next

@@ -121,7 +121,10 @@ bench's tolerance (reltol 3e-5). The converter bench runs its eight
 conversions as eight ngspice processes at once. The whole of CI (`.ci/run`
 on a clean clone with an empty HOME: set-up, `make check`, the layout and
 both sign-off runs with their planted faults) took 1568 s
-(26.1 min) on 8 cores.
+(26.1 min) on 8 cores. A second run, on a clean clone of the commit that
+renamed the test cases' report excerpts, with nothing beside the clone (so
+signoff had no lock to compare), took 1662 s (27.7 min), so the run time
+varies by about 100 s and stays within 30 min by under 3 min.
 
 The figure below shows one conversion of a 250 fF sensor at tt, from the
 transistor schematic (benches/convert_one.sp, drawn by `make plot`). RES and
