@@ -39,15 +39,18 @@ C {lab_pin.sym} 1200 -410 0 0 {name=l14 sig_type=std_logic lab=plate_f1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -440 0 0 {name=CF0 model=cap_mim_m3_1 W=1.0 L=1.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -470 0 0 {name=l15 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 1400 -410 0 0 {name=l16 sig_type=std_logic lab=plate_f0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -440 0 0 {name=CA[250:0] model=cap_mim_m3_1 W=1.0 L=1.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -440 0 0 {name=CA[256:0] model=cap_mim_m3_1 W=1.0 L=1.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -470 0 0 {name=l17 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 1600 -410 0 0 {name=l18 sig_type=std_logic lab=VSS}
 T {Units are 1 x 1 um MIM cells, 2.645 fF nominal, each its own instance and mismatch draw. F[k] switches 2^k units, 255 in all.
-The 251 attenuation units (CA) are the same cell as the switched ones, so the fine span tracks the coarse step across
-capacitor corners. With the other capacitance budgeted on TOP (10 fF of wire, 5.3 fF of comparator input in reset and 1.6 fF
-of switch junction and overlap, 16.9 fF in all) they complete 512 units, so 256 codes move TOP by VDD/2.
+The attenuation units (CA) are the same cell as the switched ones, so the fine span tracks the coarse step across
+capacitor corners. With the other capacitance on TOP (10 fF of wire, 5.3 fF of comparator input in reset and 1.6 fF
+of switch junction and overlap, 16.9 fF in all) 251 of them would make 256 codes move TOP by VDD/2. The residue is
+1.1 % short of VDD/4 per coarse unit (finite op-amp gain at a noise gain near 60, and the plate parasitic across C2),
+so 257 units shrink the fine step by the same amount and put the span at 127.8 to 128.0 codes per unit at tt, slow and fast.
 Layout deals point-symmetric pairs from the array centre outwards to the bits and the attenuation units, F[0] and one
-attenuation unit share the centre pair, and the six empty corner sites of the 16 x 32 array are grounded dummies.} 0 -360 0 0 0.3 0.3 {}
+attenuation unit share the centre pair, and the 512 sites of the 16 x 32 array take the 255 bit units and the 257
+attenuation units, with a ring of grounded dummies around it.} 0 -360 0 0 0.3 0.3 {}
 T {plate drivers} 0 1480 0 0 0.4 0.4 {}
 T {All bits have the same driver, so they switch together. Input inverter 0.42/0.15 n and 0.84/0.15 p, the minimum.
 Output inverter 1/0.15 n and 2/0.15 p swings F[7] (128 units, 340 fF) 10 to 90 % in 1.0 ns (1.5 ns at slow).} 0 1530 0 0 0.3 0.3 {}
