@@ -11,11 +11,12 @@ import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "convert_one.sp"
+TWICE_DECK = ROOT / "benches" / "convert_twice.sp"
 BANK = ROOT / "build" / "sim" / "arccap_bank1.vvp"
 
 FIELDS = ("sensor_ff", "code", "over", "done", "offset_uv")
 TIMING = ("conversion_us", "power_mw")
-LINE = re.compile(r"^converter_one_(\w+) = (\S+)\s*$", re.MULTILINE)
+TWICE = ("residue_mv", "reset_drift_uv")
 TIMING_LINE = re.compile(r"^(conversion_us|power_mw) = (\S+)\s*$", re.MULTILINE)
 CODE_MAX = 8191
 
@@ -45,24 +46,36 @@ def prepare(folder, header_lines, cell_files, sensor):
     return folder
 
 
-def simulate(folder):
-    """Run the deck in folder and return the converter's figures."""
+def run_deck(folder, deck):
+    """Run deck in folder and return what ngspice printed."""
     folder = pathlib.Path(folder)
     environment = dict(os.environ, ROOT=str(ROOT))
     environment.setdefault("PDK_ROOT", "/opt/pdk")
-    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, env=environment,
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
                             capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ConversionError(f"ngspice exited with {result.returncode}; see {folder}/run.log")
-    return read_converter(result.stdout)
+    return result.stdout
+
+
+def simulate(folder):
+    """Run the single conversion in folder and return the converter's figures."""
+    return read_converter(run_deck(folder, DECK))
+
+
+def simulate_twice(folder):
+    """Run two conversions in a row in folder and return the figures of each."""
+    return read_twice(run_deck(folder, TWICE_DECK))
 
 
 # ---------------------------------------------------------------- log reading
 
-def read_converter(log_text):
+def read_converter(log_text, converter="one"):
+    """Figures of the lines converter_CONVERTER_FIELD, and the timing."""
+    line = re.compile(rf"^converter_{converter}_(\w+) = (\S+)\s*$", re.MULTILINE)
     values = {}
-    for pattern in (LINE, TIMING_LINE):
+    for pattern in (line, TIMING_LINE):
         for name, text in pattern.findall(log_text):
             try:
                 values[name] = float(text)
@@ -79,3 +92,20 @@ def read_converter(log_text):
     if code != int(code) or not 0 <= code <= CODE_MAX:
         raise ConversionError(f"no 13-bit code: {code}")
     return values
+
+
+def read_twice(log_text):
+    """Both conversions of benches/convert_twice.sp, and the reset's drift."""
+    passes = {converter: read_converter(log_text, converter) for converter in ("first", "second")}
+    restarted = re.search(r"^restarted = (\S+)\s*$", log_text, re.MULTILINE)
+    if restarted is None or restarted[1] != "1":
+        raise ConversionError("DONE did not fall between the two conversions")
+    for name in TWICE:
+        found = re.search(rf"^{name} = (\S+)\s*$", log_text, re.MULTILINE)
+        try:
+            passes[name] = float(found[1])
+        except (TypeError, ValueError):
+            raise ConversionError(f"the run printed no {name}")
+        if not math.isfinite(passes[name]):
+            raise ConversionError(f"{name} is not finite: {found[1]}")
+    return passes
