@@ -6,9 +6,11 @@
 
 The set is the argument. convert holds the specification's points (40, 250
 and 480 fF) and the review's cases (208.6 and 258.5 fF, and 46.45 coarse
-units, where trial 32 saturates the residue amplifier). Each conversion runs
-benches/convert_one.sp as its own ngspice process, all of a set at once, and
-the codes of 0 and 500 fF calibrate the others.
+units, where trial 32 saturates the residue amplifier). boundary straddles
+the coarse boundary from 31 to 32 units of the slow corner. Each conversion
+runs benches/convert_one.sp as its own ngspice process, all of a set at once
+unless CONVERT_WORKERS sets fewer, and the codes of 0 and 500 fF calibrate
+the others.
 """
 
 import os
@@ -24,13 +26,20 @@ import convert_run
 SETS = {
     "convert": {"0": 0, "40": 40, "208": 208.6, "250": 250, "258": 258.5,
                 "recover": "46.45*cu_cell", "480": 480, "500": 500},
+    "boundary": {"0": 0, "397_3": 397.3, "398_4": 398.4, "399_2": 399.2, "400_3": 400.3,
+                 "500": 500},
 }
 
+# The slow corner's boundary from 31 to 32 coarse units lies at 398.8 fF with
+# the extracted amplifier: codes 178 and 5171 at 0 and 500 fF put code 4160
+# there. The four values sit 1.5 and 0.4 fF to each side, so they still
+# straddle it if the reset step moves it by 1 fF.
+
 # conversion that gives conversion_us and power_mw
-TIMED = {"convert": "250"}
+TIMED = {"convert": "250", "boundary": None}
 
 # conversions whose worst calibrated error is error_max_ff
-WORST_OF = {"convert": ("40", "250", "480")}
+WORST_OF = {"convert": ("40", "250", "480"), "boundary": ("397_3", "398_4", "399_2", "400_3")}
 
 # equal draws agree to well under 1 uV; one device of another draw moves it by mV
 OFFSET_AGREEMENT_UV = 5.0
@@ -50,8 +59,18 @@ def convert(folder, label, sensor, options=()):
     return convert_run.simulate(run_folder)
 
 
+def workers(count):
+    """All conversions at once, or CONVERT_WORKERS of them to share a machine."""
+    text = os.environ.get("CONVERT_WORKERS", "")
+    if not text:
+        return count
+    if not text.isdigit() or int(text) < 1:
+        raise convert_run.ConversionError(f"CONVERT_WORKERS must be a whole number of 1 or more: {text}")
+    return min(count, int(text))
+
+
 def run(folder, sensors, options=()):
-    with ThreadPoolExecutor(len(sensors)) as pool:
+    with ThreadPoolExecutor(workers(len(sensors))) as pool:
         runs = pool.map(lambda label: convert(folder, label, sensors[label], options), sensors)
         return dict(zip(sensors, runs))
 

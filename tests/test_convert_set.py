@@ -109,7 +109,8 @@ def test_tolerance_is_added_only_when_asked(bench_env, monkeypatch, capsys):
 
 def test_each_set_holds_its_calibration_and_timed_conversion():
     for name, sensors in cs.SETS.items():
-        assert {"0", "500", cs.TIMED[name]} <= set(sensors)
+        timed = {cs.TIMED[name]} - {None}
+        assert {"0", "500"} | timed <= set(sensors)
 
 
 # ---------------------------------------------------------------- failures
@@ -166,3 +167,62 @@ def test_worst_of_a_missing_conversion_fails():
                        "done": 1, "offset_uv": 0.0} for label in ("0", "250", "500")}
     with pytest.raises(convert_figures.BenchLogError, match="40"):
         cs.figures(results, None, ("40", "250"))
+
+
+# ---------------------------------------------------------------- boundary set and workers
+
+@pytest.mark.parametrize("errors, worst", [
+    ({"398_4": -2, "399_2": 3}, "399_2"),
+    ({"398_4": -3, "399_2": 2}, "398_4"),
+])
+def test_boundary_set_in_both_orders(bench_env, monkeypatch, capsys, errors, worst):
+    status, figures, _ = run_set(monkeypatch, capsys, "boundary", errors=errors)
+    assert status == 0
+    assert figures["error_max_ff"] == figures[f"error_{worst}_ff"]
+    assert figures["error_max_ff"] == pytest.approx(3 / gain(), abs=0.05)
+    assert figures["signed_399_2_ff"] * errors["399_2"] > 0
+    assert figures["error_397_3_ff"] < 0.05 and figures["error_400_3_ff"] < 0.05
+    assert "conversion_us" not in figures
+    assert (bench_env / "sensor_400_3" / "sensor.spice").read_text() == ".param sensor = 400.3f\n"
+
+
+def test_boundary_values_straddle_398_8_ff():
+    values = [cs.SETS["boundary"][label] for label in cs.WORST_OF["boundary"]]
+    assert sum(value < 398.8 for value in values) == sum(value > 398.8 for value in values) == 2
+    assert all(abs(value - 398.8) <= 2 for value in values)
+
+
+@pytest.mark.parametrize("text, count, expected", [("", 8, 8), ("3", 8, 3), ("20", 6, 6), ("1", 8, 1)])
+def test_workers(monkeypatch, text, count, expected):
+    monkeypatch.setenv("CONVERT_WORKERS", text)
+    assert cs.workers(count) == expected
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "three", "2.5"])
+def test_garbled_workers_fail(bench_env, monkeypatch, capsys, text):
+    monkeypatch.setenv("CONVERT_WORKERS", text)
+    status, figures, error = run_set(monkeypatch, capsys, "convert")
+    assert status == 1 and not figures
+    assert "CONVERT_WORKERS" in error
+
+
+def test_workers_limit_the_conversions_at_once(bench_env, monkeypatch, capsys):
+    import threading
+    import time
+
+    running, peak, lock = [0], [0], threading.Lock()
+    simulate = stand_in()
+
+    def counted(folder):
+        with lock:
+            running[0] += 1
+            peak[0] = max(peak[0], running[0])
+        time.sleep(0.05)
+        with lock:
+            running[0] -= 1
+        return simulate(folder)
+
+    monkeypatch.setenv("CONVERT_WORKERS", "3")
+    monkeypatch.setattr(convert_run, "simulate", counted)
+    assert cs.main(["convert_set.py", "convert"]) == 0
+    assert peak[0] == 3
