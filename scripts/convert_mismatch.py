@@ -10,7 +10,9 @@ must hold 0 and 500, the calibration points.
 Every conversion runs as its own ngspice process on the same netlist and
 seed, so each process gets the same mismatch draw whatever its sensor value.
 The bench fails when the op-amp offsets held on SENSE differ, because then
-the draws differ and the calibration would mix converters.
+the draws differ and the calibration would mix converters. It runs at the
+converter bench's tolerance, because the default one moves a calibration
+code by up to two codes.
 """
 
 import sys
@@ -30,7 +32,8 @@ def main(argv):
     except ValueError:
         print(f"convert_mismatch: sensor values are whole fF: {argv[1:]}", file=sys.stderr)
         return 1
-    return convert_set.bench("convert_mismatch", {str(sensor): sensor for sensor in sensors})
+    return convert_set.bench("convert_mismatch", {str(sensor): sensor for sensor in sensors},
+                             options=[convert_set.TOLERANCE])
 
 
 if __name__ == "__main__":

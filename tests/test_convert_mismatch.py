@@ -13,8 +13,8 @@ import convert_mismatch as cm  # noqa: E402
 def captured_bench(monkeypatch):
     calls = []
 
-    def bench(program, sensors, timed=None):
-        calls.append((program, sensors, timed))
+    def bench(program, sensors, timed=None, options=()):
+        calls.append((program, sensors, timed, tuple(options)))
         return 0
 
     monkeypatch.setattr(cm.convert_set, "bench", bench)
@@ -24,7 +24,8 @@ def captured_bench(monkeypatch):
 def test_arguments_become_labelled_sensors(monkeypatch):
     calls = captured_bench(monkeypatch)
     assert cm.main(["convert_mismatch.py", "0", "250", "500"]) == 0
-    assert calls == [("convert_mismatch", {"0": 0, "250": 250, "500": 500}, None)]
+    assert calls == [("convert_mismatch", {"0": 0, "250": 250, "500": 500}, None,
+                      (cm.convert_set.TOLERANCE,))]
 
 
 def test_default_sensors(monkeypatch):
@@ -51,3 +52,16 @@ def test_missing_environment_fails(monkeypatch, capsys):
 def test_garbled_sensor_list_fails(capsys):
     assert cm.main(["convert_mismatch.py", "0", "25O", "500"]) == 1
     assert "whole fF" in capsys.readouterr().err
+
+
+def test_conversions_run_at_the_converter_bench_tolerance(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(cm.convert_set.convert_run, "simulate", lambda folder: {
+        "sensor_ff": float(folder.name.removeprefix("sensor_")), "over": 0, "done": 1,
+        "code": 192 + 12 * int(folder.name.removeprefix("sensor_")), "offset_uv": 10.0})
+    assert cm.main(["convert_mismatch.py", "0", "250", "500"]) == 0
+    for sensor in ("0", "250", "500"):
+        assert "reltol=3e-5" in (tmp_path / f"sensor_{sensor}" / "header.spice").read_text()
+    assert "error_max_ff = 0" in capsys.readouterr().out
