@@ -21,8 +21,12 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 # ---------------------------------------------------------------- one conversion
 
+# sensor in fF and one of the corners tt, slow and fast
+SENSOR ?= 250
+CORNER ?= tt
+
 typical: netlists banks $(VENV)/ready
-	$(PYTHON) scripts/typical_conversion.py
+	$(PYTHON) scripts/typical_conversion.py --sensor '$(SENSOR)' --corner '$(CORNER)'
 
 # ---------------------------------------------------------------- Python packages
 
