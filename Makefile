@@ -17,7 +17,7 @@ BANKS      := $(BUILD)/sim/arccap_bank1.vvp
 export PDK_ROOT
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: typical netlists banks check signoff plot model-plots crossings layout picture clean
+.PHONY: typical netlists banks check signoff results plot model-plots crossings layout picture clean
 
 # ---------------------------------------------------------------- one conversion
 
@@ -69,6 +69,10 @@ signoff: netlists banks layout $(VENV)/ready
 	@status=0; for config in signoff/resamp.toml signoff/arccap.toml; do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# README results table from the last make signoff, between its marker lines
+results: $(VENV)/ready
+	$(PYTHON) scripts/results_table.py
 
 # waveform plot for the documentation
 plot: netlists banks $(VENV)/ready

@@ -1,0 +1,7 @@
+* The cells of bench amp_loop
+* arccap_resamp, extracted by Magic
+.subckt arccap_resamp SENSE RES
+.ends
+* arccap_bridge
+.subckt arccap_bridge SENSE EXC
+.ends

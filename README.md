@@ -60,6 +60,7 @@ a corner that the row does not judge. Rows that are not met, and the
 specification's parts not built, are listed in signoff/pending, which CI
 prints.
 
+<!-- results table: begin -->
 | Row | Bench | From | Limit | tt | slow | fast |
 |-----|-------|------|-------|----|------|------|
 | error_40 | convert | extracted | at most 0.2 fF | 0.047 | 0.052 | 0.030 |
@@ -98,6 +99,7 @@ prints.
 | saturation_recovery (project) | convert | extracted | at most 0.2 fF | 0.076 | 0.076 | 0.001 |
 | plate_edges (project) | arrays | extracted | at most 5 ns | 1.82 | 2.37 | 1.52 |
 | comparator_decision (project) | comparator | schematic | at most 20 ns | 1.13 | 1.59 | 0.97 |
+<!-- results table: end -->
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.7 V, -40 C, res and cap high)
 and fast (ff, 1.9 V, 85 C, res and cap low). The noise row runs at 85 C at
