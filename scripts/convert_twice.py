@@ -10,10 +10,11 @@ it once after the 3.5 us power-up reset, as its own process on the same
 netlist and seed, so both runs hold the same mismatch draw. distance_codes
 is the second code's distance from the single code.
 
-At slow, 500 fF lies 0.2 fF below the coarse boundary at 39 units, so the
-first conversion leaves RES about 206 mV below VREF, near the 212 mV that
-the residue can reach. It is also the largest excitation charge that the
-plates return during the short reset.
+500 fF is the largest excitation charge, which the plates return during the
+short reset (SENSE moves 173 mV then at slow, against 81 mV at 250 fF). At
+slow it also lies next to the coarse boundary at 39 units, so the first
+conversion leaves RES 169 mV below VREF, against the 212 mV that the
+residue can reach.
 """
 
 import os

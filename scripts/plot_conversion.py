@@ -19,8 +19,9 @@ def main():
 
     folder = typical.ROOT / "build" / "plot"
     leaves = [typical.ROOT / "build" / "xschem" / f"{leaf}.spice" for leaf in typical.LEAVES]
-    typical.convert_run.prepare(folder, typical.header(), leaves, 250)
     try:
+        typical.simulator_init(typical.ROOT / "build" / "typical" / "spice")
+        typical.convert_run.prepare(folder, typical.header(), leaves, 250)
         typical.convert_run.simulate(folder)
     except typical.convert_run.ConversionError as error:
         print(f"plot_conversion: {error}", file=sys.stderr)

@@ -16,6 +16,7 @@ import convert_set
 ROOT = convert_run.ROOT
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 COMBINED = PDK / "libs.tech" / "combined"
+KIT_INIT = PDK / "libs.tech" / "ngspice" / "spinit"
 LEAVES = ["arccap_bridge", "arccap_resamp", "arccap_finedac", "arccap_comparator", "arccap_bias"]
 
 FULL_SCALE_FF = 500.0
@@ -61,6 +62,18 @@ def header(corner="tt"):
     lines += [f".include {COMBINED / name}" for name in files]
     lines += [f".temp {setting['temp']}", f".param vdd={setting['vdd']}"]
     return lines
+
+
+def simulator_init(folder):
+    """ngspice reads the kit's own settings (HSPICE compatibility) from folder."""
+    try:
+        settings = KIT_INIT.read_text()
+    except FileNotFoundError:
+        raise convert_run.ConversionError(f"the kit has no ngspice settings at {KIT_INIT}")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(settings + "set num_threads=1\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    return folder
 
 
 # ---------------------------------------------------------------- arguments
@@ -137,6 +150,7 @@ def main(argv):
     folder = ROOT / "build" / "typical" / corner
     sensors = {"zero": 0, "sensor": sensor, "full": FULL_SCALE_FF}
     try:
+        simulator_init(ROOT / "build" / "typical" / "spice")
         lines = report(sensor, corner, convert(folder, corner, sensors))
     except convert_run.ConversionError as error:
         print(f"typical_conversion: {error}", file=sys.stderr)

@@ -137,6 +137,7 @@ def test_bad_logs_fail(text):
 
 def test_three_conversions_at_the_corner(monkeypatch, capsys, tmp_path):
     calls = []
+    monkeypatch.setenv("SPICE_USERINIT_DIR", "unset")
     monkeypatch.setattr(tc, "ROOT", tmp_path)
     monkeypatch.setattr(convert_run, "simulate", stand_in(CODES_TT, calls=calls))
     assert tc.main(["--sensor", "250", "--corner", "tt"]) == 0
@@ -150,6 +151,7 @@ def test_three_conversions_at_the_corner(monkeypatch, capsys, tmp_path):
 
 
 def test_slow_corner_names_itself_and_flags_over(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", "unset")
     monkeypatch.setattr(tc, "ROOT", tmp_path)
     monkeypatch.setattr(convert_run, "simulate",
                         stand_in({0.0: 178, 120.0: 1377, 500.0: 5171}, overs=(120.0,)))
@@ -162,7 +164,28 @@ def test_slow_corner_names_itself_and_flags_over(monkeypatch, capsys, tmp_path):
     assert "parameters_fet_ss" in header
 
 
+def test_conversions_take_the_kit_simulator_settings(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", "unset")
+    monkeypatch.setattr(tc, "ROOT", tmp_path)
+    monkeypatch.setattr(convert_run, "simulate", stand_in(CODES_TT))
+    assert tc.main([]) == 0
+    init = tmp_path / "build" / "typical" / "spice"
+    assert tc.os.environ["SPICE_USERINIT_DIR"] == str(init)
+    settings = (init / ".spiceinit").read_text()
+    assert "ngbehavior=hsa" in settings and settings.endswith("set num_threads=1\n")
+
+
+def test_missing_kit_settings_fail(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", "unset")
+    monkeypatch.setattr(tc, "ROOT", tmp_path)
+    monkeypatch.setattr(tc, "KIT_INIT", tmp_path / "nokit" / "spinit")
+    monkeypatch.setattr(convert_run, "simulate", stand_in(CODES_TT))
+    assert tc.main([]) == 1
+    assert "no ngspice settings" in capsys.readouterr().err
+
+
 def test_failed_conversion_fails(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", "unset")
     def failing(folder):
         raise convert_run.ConversionError(f"ngspice exited with 1; see {folder}/run.log")
 
