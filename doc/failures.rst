@@ -376,3 +376,46 @@ sequencer's testbenches and its flow failed as follows.
    * - The logic power read about 1 mW and then NaN.
      - A switching activity is taken against CMPCLK, which has no period.
      - The activity is given as a density per ns.
+
+8. Converter benches
+====================
+
+The benches of two conversions in a row and of a coarse boundary, and the
+main command, failed as follows. Figures are from the extracted residue
+amplifier unless the schematic is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The deck of two conversions stopped with "no such vector" when it
+       read the residue left on RES.
+     - ``meas ... find`` takes a vector, not an expression of two nodes.
+     - The difference is made a vector with ``let`` first.
+   * - The residue read at 9.4 us at slow came out near mid-range for a
+       sensor that ends next to a coarse boundary.
+     - The architecture's times count from the first clock edge after
+       START, which is at 2.5 us in the benches, so HALF falls at 10 us and
+       SMP opens at 12 us. At 9.4 us RES was still coming back from the rail.
+     - The residue is read just before RST closes again (20.4 us), when the
+       fine SAR has ended.
+   * - The boundary from 31 to 32 coarse units at slow, found on the
+       schematic at 397.7 fF, lay 1.1 fF below the extracted one.
+     - The extracted reset step moves the 0 fF code from 189 to 178, which
+       shifts every coarse boundary by the same charge.
+     - The boundary is taken from extracted conversions of 0, 398 and
+       500 fF (398.8 fF), and the four values sit 0.4 and 1.5 fF to each
+       side of it, so they still straddle it if the step moves by 1 fF.
+   * - A conversion run outside signoff, with the header and netlist of a
+       sign-off run, held 915.0 uV of offset on SENSE at slow against
+       927.4 uV in that run, so the main command did not simulate as the
+       sign-off does.
+     - signoff points ngspice at its own start-up settings, which select
+       HSPICE compatibility as the kit's ngspice settings do, and runs
+       outside it had none.
+     - The main command writes the kit's settings into build/typical/spice
+       and points ``SPICE_USERINIT_DIR`` there. The codes at tt (195, 3187
+       and 6187 for 0, 250 and 500 fF, schematic) did not move.
