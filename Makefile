@@ -17,7 +17,7 @@ BANKS      := $(BUILD)/sim/arccap_bank1.vvp
 export PDK_ROOT
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: typical netlists banks check signoff results plot model-plots crossings layout picture clean
+.PHONY: typical netlists banks check signoff results plot model-plots crossings layout extracted picture clean
 
 # ---------------------------------------------------------------- one conversion
 
@@ -25,7 +25,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SENSOR ?= 250
 CORNER ?= tt
 
-typical: netlists banks $(VENV)/ready
+typical: netlists banks extracted $(VENV)/ready
 	$(PYTHON) scripts/typical_conversion.py --sensor '$(SENSOR)' --corner '$(CORNER)'
 
 # ---------------------------------------------------------------- Python packages
@@ -102,11 +102,18 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(BUILD)/layout/arccap_resamp.gds
 
+extracted: $(BUILD)/layout/arccap_resamp.spice
+
 # Magic writes the cell and its device cells into the folder that it runs in
 $(BUILD)/layout/arccap_resamp.gds: layout/arccap_resamp.tcl
 	@rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1
 	@test -s $@ || { echo "no layout written, see $(BUILD)/layout/magic.log"; exit 1; }
+
+# capacitance-only netlist of the drawn cell, from the cell views that Magic wrote
+$(BUILD)/layout/arccap_resamp.spice: $(BUILD)/layout/arccap_resamp.gds layout/extract.tcl
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/extract.tcl) < /dev/null > extract.log 2>&1
+	@grep -q '^\.subckt arccap_resamp ' $@ || { echo "no .subckt arccap_resamp in $@, see $(BUILD)/layout/extract.log"; exit 1; }
 
 # picture of the drawn cell for the documentation
 picture: doc/resamp_layout.png

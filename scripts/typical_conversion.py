@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# typical_conversion.py  --  one calibrated conversion on the schematics
+# typical_conversion.py  --  one calibrated conversion at a corner
 # =============================================================================
 
 import argparse
@@ -17,7 +17,12 @@ ROOT = convert_run.ROOT
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 COMBINED = PDK / "libs.tech" / "combined"
 KIT_INIT = PDK / "libs.tech" / "ngspice" / "spinit"
-LEAVES = ["arccap_bridge", "arccap_resamp", "arccap_finedac", "arccap_comparator", "arccap_bias"]
+LEAVES = ["arccap_bridge", "arccap_finedac", "arccap_comparator", "arccap_bias"]
+
+# The drawn residue amplifier is simulated from its extraction, as in the
+# sign-off, because the bridge units carry the plate parasitic that the drawn
+# C2 has and its schematic lacks.
+DRAWN = pathlib.Path("build") / "layout" / "arccap_resamp.spice"
 
 FULL_SCALE_FF = 500.0
 
@@ -96,7 +101,7 @@ def corner_name(text):
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="typical_conversion",
-                                     description="Convert one sensor value on the transistor schematics.")
+                                     description="Convert one sensor value on the transistors.")
     parser.add_argument("--sensor", default="250", help="sensor capacitance in fF, 0 to 500")
     parser.add_argument("--corner", default="tt", help=f"one of {', '.join(CORNERS)}")
     options = parser.parse_args(argv)
@@ -114,7 +119,10 @@ def reading_ff(code, code_zero, code_full):
 
 
 def convert(folder, corner, sensors):
-    leaves = [ROOT / "build" / "xschem" / f"{leaf}.spice" for leaf in LEAVES]
+    leaves = [ROOT / "build" / "xschem" / f"{leaf}.spice" for leaf in LEAVES] + [ROOT / DRAWN]
+    missing = [str(path) for path in leaves if not path.is_file()]
+    if missing:
+        raise convert_run.ConversionError(f"no netlist {', '.join(missing)}; run make")
     lines = header(corner) + [convert_set.TOLERANCE]
 
     def one(label):
@@ -132,7 +140,7 @@ def report(sensor, corner, results):
     flags = "  OVER" if value["over"] else ""
     return [
         f"sensor      = {sensor:g} fF at {corner} ({setting['process']}, {setting['vdd']} V,"
-        f" {setting['temp']} C), transistor schematic",
+        f" {setting['temp']} C), transistors, residue amplifier extracted",
         f"code        = {int(value['code'])}{flags}",
         f"over        = {int(value['over'])}",
         f"calibration = codes {int(zero['code'])} at 0 fF and {int(full['code'])} at"

@@ -12,14 +12,25 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
 import convert_run  # noqa: E402
 import typical_conversion as tc  # noqa: E402
 
-# codes of a conversion at tt on the schematics, reltol 3e-5
-CODES_TT = {0: 195, 250: 3187, 500: 6187}
+# codes of a conversion at tt, residue amplifier extracted, reltol 3e-5
+CODES_TT = {0: 182, 250: 3178, 500: 6175}
 
 
 def log(code="3187", done="1", over="0", offset="1172.76"):
     return (f"noise\nconverter_one_sensor_ff = 250\nconverter_one_code = {code}\n"
             f"converter_one_over = {over}\nconverter_one_done = {done}\n"
             f"converter_one_offset_uv = {offset}\nend\n")
+
+
+def netlists(root):
+    """Empty stand-ins for the netlists that make writes."""
+    for leaf in tc.LEAVES:
+        path = root / "build" / "xschem" / f"{leaf}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("")
+    drawn = root / tc.DRAWN
+    drawn.parent.mkdir(parents=True, exist_ok=True)
+    drawn.write_text("")
 
 
 def stand_in(codes, overs=(), calls=None):
@@ -139,12 +150,13 @@ def test_three_conversions_at_the_corner(monkeypatch, capsys, tmp_path):
     calls = []
     monkeypatch.setenv("SPICE_USERINIT_DIR", "unset")
     monkeypatch.setattr(tc, "ROOT", tmp_path)
+    netlists(tmp_path)
     monkeypatch.setattr(convert_run, "simulate", stand_in(CODES_TT, calls=calls))
     assert tc.main(["--sensor", "250", "--corner", "tt"]) == 0
     out = capsys.readouterr().out
-    assert "code        = 3187\n" in out and "over        = 0\n" in out
-    assert "capacitance = 249.67 fF" in out
-    assert "transistor schematic" in out and "at tt (tt, 1.8 V, 27 C)" in out
+    assert "code        = 3178\n" in out and "over        = 0\n" in out
+    assert "capacitance = 249.96 fF" in out
+    assert "residue amplifier extracted" in out and "at tt (tt, 1.8 V, 27 C)" in out
     assert sorted(folder.name for folder in calls) == ["sensor_full", "sensor_sensor", "sensor_zero"]
     header = (tmp_path / "build" / "typical" / "tt" / "sensor_sensor" / "header.spice").read_text()
     assert "reltol=3e-5" in header and "parameters_fet_tt" in header
@@ -153,6 +165,7 @@ def test_three_conversions_at_the_corner(monkeypatch, capsys, tmp_path):
 def test_slow_corner_names_itself_and_flags_over(monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SPICE_USERINIT_DIR", "unset")
     monkeypatch.setattr(tc, "ROOT", tmp_path)
+    netlists(tmp_path)
     monkeypatch.setattr(convert_run, "simulate",
                         stand_in({0.0: 178, 120.0: 1377, 500.0: 5171}, overs=(120.0,)))
     assert tc.main(["--sensor", "120", "--corner", "slow"]) == 0
@@ -167,6 +180,7 @@ def test_slow_corner_names_itself_and_flags_over(monkeypatch, capsys, tmp_path):
 def test_conversions_take_the_kit_simulator_settings(monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SPICE_USERINIT_DIR", "unset")
     monkeypatch.setattr(tc, "ROOT", tmp_path)
+    netlists(tmp_path)
     monkeypatch.setattr(convert_run, "simulate", stand_in(CODES_TT))
     assert tc.main([]) == 0
     init = tmp_path / "build" / "typical" / "spice"
@@ -178,6 +192,7 @@ def test_conversions_take_the_kit_simulator_settings(monkeypatch, capsys, tmp_pa
 def test_missing_kit_settings_fail(monkeypatch, capsys, tmp_path):
     monkeypatch.setenv("SPICE_USERINIT_DIR", "unset")
     monkeypatch.setattr(tc, "ROOT", tmp_path)
+    netlists(tmp_path)
     monkeypatch.setattr(tc, "KIT_INIT", tmp_path / "nokit" / "spinit")
     monkeypatch.setattr(convert_run, "simulate", stand_in(CODES_TT))
     assert tc.main([]) == 1
@@ -190,6 +205,7 @@ def test_failed_conversion_fails(monkeypatch, capsys, tmp_path):
         raise convert_run.ConversionError(f"ngspice exited with 1; see {folder}/run.log")
 
     monkeypatch.setattr(tc, "ROOT", tmp_path)
+    netlists(tmp_path)
     monkeypatch.setattr(convert_run, "simulate", failing)
     assert tc.main([]) == 1
     assert "ngspice exited" in capsys.readouterr().err
@@ -200,3 +216,15 @@ def test_run_folder_holds_the_deck_includes(tmp_path):
     assert (folder / "sensor.spice").read_text() == ".param sensor = 40f\n"
     assert (folder / "cells.spice").read_text() == ".include /cells/a.spice\n"
     assert (folder / "arccap_bank1.vvp").is_symlink()
+
+
+def test_missing_extraction_fails_before_simulating(monkeypatch, capsys, tmp_path):
+    calls = []
+    monkeypatch.setenv("SPICE_USERINIT_DIR", "unset")
+    monkeypatch.setattr(tc, "ROOT", tmp_path)
+    netlists(tmp_path)
+    (tmp_path / tc.DRAWN).unlink()
+    monkeypatch.setattr(convert_run, "simulate", stand_in(CODES_TT, calls=calls))
+    assert tc.main(["--sensor", "250"]) == 1
+    assert "arccap_resamp.spice" in capsys.readouterr().err
+    assert calls == []
