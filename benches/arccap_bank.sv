@@ -36,19 +36,23 @@ module arccap_bank #(
     assign {bank_out_0, bank_out_1, bank_out_2, bank_out_3,
             bank_out_4, bank_out_5, bank_out_6, bank_out_7} = lines;
 
+    // The transistor benches convert within microseconds of reset and cannot
+    // wait some 200 us for the fine-gain calibration, so these sequencers skip
+    // it and keep SPAN at 128.0, which gives CODE = 128 D + F.
     for (genvar k = 0; k < N; k++) begin : converter
-        logic        rst, mil, exc, half, calup, caldn, smp, cmpclk, done, over;
+        logic        rst, mil, exc, half, calup, caldn, smp, cmpclk, calerr, done, over;
         logic [6:0]  t;
         logic [2:0]  b;
-        logic [7:0]  f, span;
+        logic [7:0]  f;
+        logic [10:0] span;
         logic [12:0] code;
 
-        arccap_sequencer sequencer (
+        arccap_sequencer #(.CALIBRATE_AT_RESET(1'b0)) sequencer (
             .CLK(clock), .RST_N(reset_n), .START(start), .CAL(calibrate),
             .CMP(bank_in[N-1-k]),
             .RST(rst), .MIL(mil), .EXC(exc), .T(t), .B(b), .HALF(half),
             .CALUP(calup), .CALDN(caldn), .SMP(smp), .F(f), .CMPCLK(cmpclk),
-            .CODE(code), .SPAN(span), .DONE(done), .OVER(over)
+            .CODE(code), .SPAN(span), .CALERR(calerr), .DONE(done), .OVER(over)
         );
 
         assign lines[41*(N-k)-1 -: 41] =

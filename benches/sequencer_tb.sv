@@ -19,19 +19,26 @@ module sequencer_tb;
     localparam int  DECISIONS   = 14;
     localparam int  RAMP_POINTS = 200;
 
+    localparam int  PAIRS              = 8;
+    localparam int  PAIR_CYCLES        = 24;
+    localparam int  CALIBRATION_CYCLES = PAIRS * PAIR_CYCLES + 20;
+    localparam int  PAIR_DECISIONS     = 16;
+    localparam int  SPAN_LOW           = 960;
+    localparam int  SPAN_HIGH          = 1088;
+
     // -------------------------------------------------------------------------
     // Converter
     // -------------------------------------------------------------------------
 
-    logic        clk = 1'b0, rst_n, start = 1'b0;
+    logic        clk = 1'b0, rst_n, start = 1'b0, cal = 1'b0;
     logic [12:0] code;
-    logic [7:0]  span;
-    logic        done, over;
+    logic [10:0] span;
+    logic        calerr, done, over;
     real         sensor = 0.0;
 
     arccap_model #(.SETTLE_CYCLES(SETTLE_CYCLES)) converter (
-        .CLK(clk), .RST_N(rst_n), .START(start), .CAL(1'b0), .SENSOR_FF(sensor),
-        .CODE(code), .SPAN(span), .DONE(done), .OVER(over)
+        .CLK(clk), .RST_N(rst_n), .START(start), .CAL(cal), .SENSOR_FF(sensor),
+        .CODE(code), .SPAN(span), .CALERR(calerr), .DONE(done), .OVER(over)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -62,6 +69,7 @@ module sequencer_tb;
     bit    watching = 1'b0;
     int    origin   = 0;
     string rst_log, mil_log, exc_log, smp_log, half_log, cmpclk_log, done_log;
+    string calup_log, caldn_log;
 
     function automatic int half_now();
         return int'($realtime / (PERIOD / 2));
@@ -80,6 +88,8 @@ module sequencer_tb;
     always @(converter.half)   if (watching) half_log   = {half_log,   mark(converter.half)};
     always @(converter.cmpclk) if (watching) cmpclk_log = {cmpclk_log, mark(converter.cmpclk)};
     always @(done)             if (watching) done_log   = {done_log,   mark(done)};
+    always @(converter.calup)  if (watching) calup_log  = {calup_log,  mark(converter.calup)};
+    always @(converter.caldn)  if (watching) caldn_log  = {caldn_log,  mark(converter.caldn)};
 
     // comparator pulses over the whole run, and any outside a conversion
     int pulses = 0;
@@ -135,6 +145,8 @@ module sequencer_tb;
         half_log      = "";
         cmpclk_log    = "";
         done_log      = "";
+        calup_log     = "";
+        caldn_log     = "";
         done_was_high = (done === 1'b1);
         rises_at_open = done_rises;
         origin        = half_now() + 1;
@@ -189,16 +201,20 @@ module sequencer_tb;
         compare_edges(label, "HALF",   half_log,   at(2 * COARSE_LAST + 1, 0));
         compare_edges(label, "CMPCLK", cmpclk_log, pulses_expected());
         compare_edges(label, "DONE",   done_log,   done_expected);
+        compare_edges(label, "CALUP",  calup_log,  "");
+        compare_edges(label, "CALDN",  caldn_log,  "");
     endtask
 
     // reset state of cycle 0, also held between conversions
     task automatic check_idle(input string label);
         expect_that(converter.rst === 1'b1 && converter.mil === 1'b1 && converter.exc === 1'b0 &&
-                    converter.smp === 1'b0 && converter.half === 1'b1 &&
-                    converter.t === 7'h7f && converter.b === 3'h7 && converter.f === 8'd128,
-                    $sformatf("%s: idle state RST %b MIL %b EXC %b SMP %b HALF %b T %b B %b F %0d",
+                    converter.smp === 1'b0 && converter.half === 1'b1 && converter.calup === 1'b0 &&
+                    converter.caldn === 1'b1 && converter.t === 7'h7f && converter.b === 3'h7 &&
+                    converter.f === 8'd128,
+                    $sformatf("%s: idle state RST %b MIL %b EXC %b SMP %b HALF %b CALUP %b CALDN %b T %b B %b F %0d",
                               label, converter.rst, converter.mil, converter.exc, converter.smp,
-                              converter.half, converter.t, converter.b, converter.f));
+                              converter.half, converter.calup, converter.caldn, converter.t,
+                              converter.b, converter.f));
     endtask
 
     // Waits for DONE, checks the code and the schedule, and returns just
@@ -209,7 +225,7 @@ module sequencer_tb;
         logic [7:0] searched;
         real        held;
 
-        label  = $sformatf("%.3f fF", sensor);
+        label  = $sformatf("%.3f fF, SPAN %0d", sensor, span);
         result = -1;
         while (done_rises == rises_at_open) begin
             @(posedge clk);
@@ -229,17 +245,14 @@ module sequencer_tb;
         fine     = converter.f;
         held     = converter.top_held;
         searched = converter.fine_search(held);
-        expected = 128 * coarse + fine;
-        if (expected > 8191)
-            expected = 8191;
         expect_that(thermometer(converter.t),
                     $sformatf("%s: T %b is not a thermometer code", label, converter.t));
         expect_that(converter.f === searched,
                     $sformatf("%s: fine code %0d, search from TOP %.6f V gives %0d",
                               label, converter.f, held, searched));
-        expect_that(code === expected[12:0],
-                    $sformatf("%s: CODE %0d, plates %0d and fine code %0d give %0d",
-                              label, code, coarse, fine, expected));
+        expect_that(code_fits(code, coarse, fine, span),
+                    $sformatf("%s: CODE %0d, plates %0d, fine code %0d and SPAN %0d give %s",
+                              label, code, coarse, fine, span, code_expected(coarse, fine, span)));
         expect_that(over === expect_over,
                     $sformatf("%s: OVER %b, expected %b", label, over, expect_over));
         if (against_ideal && !expect_over) begin
@@ -256,6 +269,181 @@ module sequencer_tb;
     task automatic convert(input real value, input bit against_ideal, output int result);
         begin_conversion(value, 1'b0);
         finish_conversion(against_ideal, value < 0.0 || value > FULL_FF, result);
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Code from D, F and SPAN
+    // -------------------------------------------------------------------------
+
+    // N = 128 D + 128 + 128 (F - 128) / S with S = SPAN / 8, rounded to the
+    // nearest code, and either neighbour at an exact half; clipped to 0 to 8191
+    function automatic int code_bound(input int coarse, input int fine, input int span_eighths,
+                                      input bit upper);
+        real exact;
+        int  nearest;
+        exact   = 128.0 * coarse + 128.0 + 1024.0 * (fine - 128) / span_eighths;
+        nearest = int'($floor(exact + 0.5));
+        if (!upper && $abs(exact + 0.5 - nearest) < 1.0e-9)
+            nearest = nearest - 1;
+        if (nearest < 0)    nearest = 0;
+        if (nearest > 8191) nearest = 8191;
+        return nearest;
+    endfunction
+
+    function automatic bit code_fits(input logic [12:0] value, input int coarse, input int fine,
+                                     input logic [10:0] span_eighths);
+        if ($isunknown(value) || $isunknown(span_eighths) || span_eighths == 0)
+            return 1'b0;
+        return value >= code_bound(coarse, fine, span_eighths, 1'b0)
+            && value <= code_bound(coarse, fine, span_eighths, 1'b1);
+    endfunction
+
+    function automatic string code_expected(input int coarse, input int fine, input logic [10:0] span_eighths);
+        int low, high;
+        if ($isunknown(span_eighths) || span_eighths == 0)
+            return "no code";
+        low  = code_bound(coarse, fine, span_eighths, 1'b0);
+        high = code_bound(coarse, fine, span_eighths, 1'b1);
+        return (low == high) ? $sformatf("%0d", low) : $sformatf("%0d or %0d", low, high);
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Calibration
+    // -------------------------------------------------------------------------
+
+    // Residues held as SMP opens, and F as the bus shows it before CALUP rises
+    // (F1) and as RST closes with CALUP high (F2). F moves on falling edges
+    // only, so its value at the last rising edge is F1.
+    bit         calibrating = 1'b0;
+    real        helds [$];
+    int         first_seen [$];
+    int         second_seen [$];
+    logic [7:0] fine_at_rise = 8'd128;
+    int         calibrations = 0;
+
+    always @(posedge clk)
+        fine_at_rise = converter.f;
+
+    always @(negedge converter.smp)
+        if (calibrating)
+            #1 helds.push_back(converter.top_held);
+
+    always @(posedge converter.calup)
+        if (calibrating)
+            first_seen.push_back(fine_at_rise);
+
+    always @(posedge converter.rst)
+        if (calibrating && converter.calup === 1'b1)
+            second_seen.push_back(converter.f);
+
+    function automatic string pair_edges(input int from, input int to, input bit rising);
+        string text = "";
+        for (int pair = 0; pair < PAIRS; pair++)
+            text = {text, at(2 * PAIR_CYCLES * pair + from, rising),
+                    at(2 * PAIR_CYCLES * pair + to, !rising)};
+        return text;
+    endfunction
+
+    function automatic string calibration_smp();
+        string text = "";
+        for (int pair = 0; pair < PAIRS; pair++)
+            for (int half_pair = 0; half_pair < 2; half_pair++)
+                text = {text, at(2 * PAIR_CYCLES * pair + 22 * half_pair + 3, 1),
+                        at(2 * PAIR_CYCLES * pair + 22 * half_pair + 7, 0)};
+        return text;
+    endfunction
+
+    function automatic string calibration_pulses();
+        string text = "";
+        for (int pair = 0; pair < PAIRS; pair++)
+            for (int c = 0; c < PAIR_CYCLES; c++)
+                if ((c >= 4 && c <= 11) || (c >= 15 && c <= 22))
+                    text = {text, at(2 * (PAIR_CYCLES * pair + c), 1),
+                            at(2 * (PAIR_CYCLES * pair + c) + 1, 0)};
+        return text;
+    endfunction
+
+    // Called just after the falling edge ahead of the rising edge that starts
+    // the calibration. Checks the schedule of every pair, F1 and F2 on the bus
+    // against the search from each held residue, and SPAN and CALERR against
+    // the pairs. Returns just after the rising edge at which the sequencer
+    // falls idle, so a held START begins on the next one.
+    task automatic watch_calibration(input string label, input bit expect_accept);
+        logic [10:0] previous_span;
+        int          first, second, total;
+        bit          clipped, accept;
+        string       clip_note, verdict;
+
+        previous_span = span;
+        helds.delete();
+        first_seen.delete();
+        second_seen.delete();
+        open_window();
+        calibrating = 1'b1;
+        repeat (CALIBRATION_CYCLES + 1) @(posedge clk);
+        #1;
+        watching    = 1'b0;
+        calibrating = 1'b0;
+        calibrations++;
+
+        compare_edges(label, "RST",    rst_log,    pair_edges(2, 2 * PAIR_CYCLES - 2, 0));
+        compare_edges(label, "MIL",    mil_log,    pair_edges(3, 2 * PAIR_CYCLES - 1, 0));
+        compare_edges(label, "HALF",   half_log,   pair_edges(3, 2 * PAIR_CYCLES - 1, 0));
+        compare_edges(label, "CALUP",  calup_log,  pair_edges(25, 2 * PAIR_CYCLES - 1, 1));
+        compare_edges(label, "SMP",    smp_log,    calibration_smp());
+        compare_edges(label, "CMPCLK", cmpclk_log, calibration_pulses());
+        compare_edges(label, "EXC",    exc_log,    "");
+        compare_edges(label, "CALDN",  caldn_log,  "");
+        compare_edges(label, "DONE",   done_log,   "");
+
+        expect_that(helds.size() == 2 * PAIRS && first_seen.size() == PAIRS && second_seen.size() == PAIRS,
+                    $sformatf("%s: %0d held residues, %0d F1 and %0d F2 for %0d pairs",
+                              label, helds.size(), first_seen.size(), second_seen.size(), PAIRS));
+        if (helds.size() != 2 * PAIRS || first_seen.size() != PAIRS || second_seen.size() != PAIRS)
+            return;
+
+        total   = 0;
+        clipped = 1'b0;
+        for (int pair = 0; pair < PAIRS; pair++) begin
+            first  = converter.fine_search(helds[2 * pair]);
+            second = converter.fine_search(helds[2 * pair + 1]);
+            expect_that(first_seen[pair] == first && second_seen[pair] == second,
+                        $sformatf("%s: pair %0d shows F1 %0d and F2 %0d, searches give %0d and %0d",
+                                  label, pair, first_seen[pair], second_seen[pair], first, second));
+            total   += second - first;
+            clipped |= first == 0 || first == 255 || second == 0 || second == 255;
+        end
+        accept = !clipped && total >= SPAN_LOW && total <= SPAN_HIGH;
+        $display("%s: pairs sum to %0d, SPAN %0d, CALERR %b", label, total, span, calerr);
+
+        // Icarus loses a string that comes out of ?:, so these stay ifs
+        clip_note = "";
+        if (clipped)
+            clip_note = " with a clipped code";
+        verdict = "reject";
+        if (expect_accept)
+            verdict = "accept";
+        expect_that(accept == expect_accept,
+                    $sformatf("%s: the pairs sum to %0d%s, which the calibration must %s",
+                              label, total, clip_note, verdict));
+        expect_that(span === (accept ? total : previous_span) && calerr === !accept,
+                    $sformatf("%s: SPAN %0d CALERR %b, pairs sum to %0d%s from SPAN %0d",
+                              label, span, calerr, total, clip_note, previous_span));
+        check_idle(label);
+    endtask
+
+    // CAL for one cycle from a falling edge
+    task automatic calibrate(input string label, input bit expect_accept);
+        @(negedge clk);
+        cal = 1'b1;
+        #1;
+        fork
+            watch_calibration(label, expect_accept);
+            begin
+                @(negedge clk);
+                cal = 1'b0;
+            end
+        join
     endtask
 
     // -------------------------------------------------------------------------
@@ -321,6 +509,115 @@ module sequencer_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Design values: spans, rejected calibrations, START and CAL while busy
+    // -------------------------------------------------------------------------
+
+    real span_values [] = '{0.0, 5.0, 40.0, 125.0, 202.5, 250.0, 313.875, 480.0, 499.95, 500.0};
+
+    task automatic convert_span_values();
+        int result;
+        foreach (span_values[n])
+            convert(span_values[n], 1'b0, result);
+        convert(-40.0, 1'b0, result);
+        convert(900.0, 1'b0, result);
+    endtask
+
+    // CALUP scaled from its design charge, so that the calibration measures
+    // spans above and below 128 that the conversions then apply, half of them
+    // without the calibration noise, so that SPAN holds whole codes; then
+    // spans outside the window and clipped codes
+    task automatic span_suite();
+        real design_unit, design_half;
+        real accepted [] = '{0.955, 0.98, 1.025, 1.05};
+        real rejected [] = '{0.92, 1.08, 1.7, -1.0};
+        int  start_delays [] = '{30, PAIRS * PAIR_CYCLES + 10};
+        int  result;
+
+        design_unit = converter.calup_charge;
+        foreach (accepted[n]) begin
+            converter.calup_charge      = design_unit * accepted[n];
+            converter.calibration_noise = n % 2;
+            calibrate($sformatf("calibration, CALUP x %.3f", accepted[n]), 1'b1);
+            expect_that(calerr === 1'b0 && (span > 11'd1024) == (accepted[n] > 1.0),
+                        $sformatf("CALUP x %.3f: SPAN %0d CALERR %b", accepted[n], span, calerr));
+            convert_span_values();
+        end
+
+        converter.calibration_noise = 1;
+        foreach (rejected[n]) begin
+            converter.calup_charge = design_unit * rejected[n];
+            calibrate($sformatf("calibration, CALUP x %.3f", rejected[n]), 1'b0);
+            expect_that(calerr === 1'b1,
+                        $sformatf("CALUP x %.3f: CALERR %b, expected a rejection", rejected[n], calerr));
+            convert(250.0, 1'b0, result);
+        end
+
+        // F1 clipped at 0 by a HALF unit of 1.05 Cu, with a sum of pairs
+        // that the window alone would take
+        converter.calup_charge = design_unit;
+        design_half            = converter.half_charge;
+        converter.half_charge  = design_half * 2.1;
+        calibrate("calibration, F1 clipped at 0", 1'b0);
+        expect_that(calerr === 1'b1,
+                    $sformatf("F1 clipped at 0: CALERR %b, expected a rejection", calerr));
+        converter.half_charge = design_half;
+
+        // a good calibration clears CALERR
+        calibrate("calibration after the rejections", 1'b1);
+        expect_that(calerr === 1'b0, $sformatf("CALERR %b after a good calibration", calerr));
+
+        // A START pulse in the pairs, then one in the division, is kept, and
+        // the conversion follows the calibration by one cycle
+        foreach (start_delays[n]) begin
+            sensor = 313.875 - 100.0 * n;
+            fork
+                calibrate($sformatf("calibration with START after %0d cycles", start_delays[n]), 1'b1);
+                begin
+                    repeat (start_delays[n]) @(negedge clk);
+                    start = 1'b1;
+                    @(negedge clk);
+                    start = 1'b0;
+                end
+            join
+            @(negedge clk);
+            #1 open_window();
+            finish_conversion(1'b1, 1'b0, result);
+        end
+
+        // CAL and START together while idle: the calibration runs first
+        sensor = 125.0;
+        @(negedge clk);
+        start = 1'b1;
+        cal   = 1'b1;
+        #1;
+        fork
+            watch_calibration("calibration with START", 1'b1);
+            begin
+                @(negedge clk);
+                start = 1'b0;
+                cal   = 1'b0;
+            end
+        join
+        @(negedge clk);
+        #1 open_window();
+        finish_conversion(1'b1, 1'b0, result);
+
+        // CAL during a conversion is not sampled
+        begin_conversion(258.5, 1'b0);
+        repeat (4) @(negedge clk);
+        cal = 1'b1;
+        @(negedge clk);
+        cal = 1'b0;
+        finish_conversion(1'b1, 1'b0, result);
+        open_window();
+        repeat (DONE_CYCLE + 4) @(negedge clk);
+        watching = 1'b0;
+        expect_that({rst_log, calup_log, smp_log, cmpclk_log, done_log} == "",
+                    $sformatf("idle after CAL in a conversion: RST%s CALUP%s SMP%s CMPCLK%s DONE%s",
+                              rst_log, calup_log, smp_log, cmpclk_log, done_log));
+    endtask
+
+    // -------------------------------------------------------------------------
     // Skewed parameters: ramp
     // -------------------------------------------------------------------------
 
@@ -351,20 +648,31 @@ module sequencer_tb;
         if (suite != "design" && suite != "skewed")
             $fatal(1, "sequencer_tb: unknown suite %s", suite);
 
+        // The design values put F1 and F2 exactly on decision levels, where
+        // a noiseless search gives 127 or 129 by the rounding of reals, so the
+        // calibrations run with the model's noise, as they do on the chip.
+        converter.calibration_noise = 1;
+
+        // the calibration after reset starts at the first rising edge
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         #1 check_idle("after reset");
+        expect_that(span === 11'd1024 && calerr === 1'b0,
+                    $sformatf("after reset: SPAN %0d CALERR %b, expected 1024 and 0", span, calerr));
+        watch_calibration("calibration after reset", 1'b1);
 
-        if (suite == "design")
+        if (suite == "design") begin
             listed_suite();
-        else
+            span_suite();
+        end else
             skewed_suite();
 
         repeat (2) @(negedge clk);
-        expect_that(pulses == DECISIONS * conversions && stray == 0,
-                    $sformatf("%0d CMPCLK pulses for %0d conversions, %0d outside them",
-                              pulses, conversions, stray));
+        expect_that(pulses == DECISIONS * conversions + PAIR_DECISIONS * PAIRS * calibrations && stray == 0,
+                    $sformatf("%0d CMPCLK pulses for %0d conversions and %0d calibrations, %0d outside them",
+                              pulses, conversions, calibrations, stray));
         $display("conversions = %0d", conversions);
+        $display("calibrations = %0d", calibrations);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

@@ -1,12 +1,14 @@
 // =============================================================================
-// arccap_sequencer.sv  --  two-step SAR conversion sequencer
+// arccap_sequencer.sv  --  two-step SAR sequencer with fine-gain calibration
 // =============================================================================
 
 `timescale 1ns/1ps
 
 module arccap_sequencer #(
     // extra settling cycles before coarse decisions 2 to 5
-    parameter int SETTLE_CYCLES = 0
+    parameter int SETTLE_CYCLES      = 0,
+    // measure the fine span once RST_N is released
+    parameter bit CALIBRATE_AT_RESET = 1'b1
 ) (
     input  logic        CLK,
     input  logic        RST_N,
@@ -25,13 +27,14 @@ module arccap_sequencer #(
     output logic [7:0]  F,
     output logic        CMPCLK,
     output logic [12:0] CODE,
-    output logic [7:0]  SPAN,
+    output logic [10:0] SPAN,
+    output logic        CALERR,
     output logic        DONE,
     output logic        OVER
 );
 
     // -------------------------------------------------------------------------
-    // Schedule, in rising-edge cycles from START
+    // Conversion schedule, in rising-edge cycles from START
     // -------------------------------------------------------------------------
 
     localparam int EXCITE      = 1;
@@ -44,25 +47,57 @@ module arccap_sequencer #(
     localparam int SAMPLE_OPEN = COARSE_6 + 2;
     localparam int FINE_FIRST  = COARSE_6 + 3;
     localparam int FINE_LAST   = FINE_FIRST + 7;
-    localparam int WIDTH       = $clog2(FINE_LAST + 1);
+
+    // -------------------------------------------------------------------------
+    // Calibration pair, in rising-edge cycles from the start of the pair
+    // -------------------------------------------------------------------------
+
+    // Both halves of a pair follow one reset, so the op-amp noise frozen on
+    // SENSE when RST opens cancels in F2 - F1.
+    localparam int HALF_STEP   = 1;
+    localparam int FIRST_OPEN  = HALF_STEP + 2;
+    localparam int FIRST_FINE  = FIRST_OPEN + 1;
+    localparam int FIRST_LAST  = FIRST_FINE + 7;
+    localparam int UNIT_STEP   = FIRST_LAST + 1;
+    localparam int SECOND_OPEN = UNIT_STEP + 2;
+    localparam int SECOND_FINE = SECOND_OPEN + 1;
+    localparam int SECOND_LAST = SECOND_FINE + 7;
+    localparam int PAIR_LAST   = SECOND_LAST + 1;
+    localparam int PAIRS       = 8;
+    localparam int DIVIDE_LAST = 19;
+
+    localparam int LONGEST = (FINE_LAST > PAIR_LAST) ? FINE_LAST : PAIR_LAST;
+    localparam int WIDTH   = $clog2(LONGEST + 1);
 
     localparam logic [7:0]  FINE_START = 8'd128;
     localparam logic [13:0] CODE_MAX   = 14'd8191;
 
-    // calibration not yet built
-    assign CALUP = 1'b0;
+    // SPAN is S in eighths of a code, which is the sum of the eight pair
+    // differences. 128.0 makes CODE equal 128 D + F exactly.
+    localparam logic [10:0] SPAN_UNITY = 11'd1024;
+    localparam logic [11:0] SPAN_LOW   = 12'd960;
+    localparam logic [11:0] SPAN_HIGH  = 12'd1088;
+
+    // RECIPROCAL is floor(2^29 / SPAN), so 128 (F - 128) / S is
+    // (F - 128) RECIPROCAL / 2^19. Its error stays under 1/2176 of a code,
+    // below the least distance of 1024 (F - 128) / SPAN from a half code.
+    localparam logic [19:0] RECIPROCAL_UNITY = 20'd524288;
+    localparam logic [10:0] DIVIDEND_TOP     = 11'd512;
+
+    // spare unit, held high
     assign CALDN = 1'b1;
-    assign SPAN  = 8'd128;
 
     // -------------------------------------------------------------------------
     // Cycle decode
     // -------------------------------------------------------------------------
 
-    logic             busy;
+    typedef enum logic [1:0] {IDLE, CONVERT, CALIBRATE, DIVIDE} mode_t;
+
+    mode_t            mode;
     logic [WIDTH-1:0] cycle;
 
     // coarse bit resolved at the falling edge of this cycle, 6 for none
-    function automatic int coarse_bit(input logic [WIDTH-1:0] c);
+    function automatic int coarse_bit(input int c);
         if      (c == COARSE_1) return 5;
         else if (c == COARSE_2) return 4;
         else if (c == COARSE_3) return 3;
@@ -72,46 +107,174 @@ module arccap_sequencer #(
         else                    return 6;
     endfunction
 
-    function automatic logic is_decision(input int c);
-        return (c == COARSE_1) || (c == COARSE_2) || (c == COARSE_3) ||
-               (c == COARSE_4) || (c == COARSE_5) || (c == COARSE_6) ||
-               (c >= FINE_FIRST && c <= FINE_LAST);
+    // fine bit resolved at the falling edge of this cycle, 8 for none
+    function automatic int fine_bit(input mode_t m, input int c);
+        if (m == CONVERT && c >= FINE_FIRST && c <= FINE_LAST)
+            return FINE_LAST - c;
+        if (m == CALIBRATE && c >= FIRST_FINE && c <= FIRST_LAST)
+            return FIRST_LAST - c;
+        if (m == CALIBRATE && c >= SECOND_FINE && c <= SECOND_LAST)
+            return SECOND_LAST - c;
+        return 8;
+    endfunction
+
+    function automatic logic is_decision(input mode_t m, input int c);
+        if (m == CONVERT && coarse_bit(c) < 6)
+            return 1'b1;
+        return fine_bit(m, c) < 8;
     endfunction
 
     // -------------------------------------------------------------------------
-    // Rising edge: cycle count, reset switch, result
+    // Code from D, F and the measured span
     // -------------------------------------------------------------------------
 
-    logic [5:0]  coarse;
-    logic [13:0] sum;
+    logic [5:0]         coarse;
+    logic [19:0]        reciprocal;
+    logic signed [7:0]  fine_offset;
+    logic signed [28:0] fine_scaled;
+    logic signed [9:0]  fine_codes;
+    logic signed [14:0] result;
+    logic               result_low, result_high;
 
-    assign sum = {1'b0, coarse, 7'd0} + {6'd0, F};
+    assign fine_offset = {~F[7], F[6:0]};
+    assign fine_scaled = fine_offset * $signed({1'b0, reciprocal});
+    assign fine_codes  = 10'((fine_scaled + 29'sd262144) >>> 19);
+    assign result      = $signed({2'b00, coarse, 7'd0}) + 15'sd128
+                         + $signed({{5{fine_codes[9]}}, fine_codes});
+    assign result_low  = result < 0;
+    assign result_high = result > $signed({1'b0, CODE_MAX});
+
+    // -------------------------------------------------------------------------
+    // Calibration arithmetic
+    // -------------------------------------------------------------------------
+
+    logic [7:0]         first_fine;
+    logic signed [8:0]  difference;
+    logic signed [11:0] total, total_next;
+    logic               clipped, clipped_next;
+    logic [2:0]         pair;
+    logic [10:0]        remainder;
+    logic [11:0]        remainder_shifted;
+
+    assign difference   = $signed({1'b0, F}) - $signed({1'b0, first_fine});
+    assign total_next   = total + $signed({{3{difference[8]}}, difference});
+    assign clipped_next = clipped || F == 8'd0 || F == 8'd255
+                                  || first_fine == 8'd0 || first_fine == 8'd255;
+
+    // restoring division of 2^29 by SPAN, one quotient bit a cycle
+    assign remainder_shifted = {remainder, 1'b0};
+
+    // -------------------------------------------------------------------------
+    // Rising edge: mode, cycle count, reset switch, results
+    // -------------------------------------------------------------------------
+
+    // A START seen while calibrating is kept and served when the calibration
+    // ends. START and CAL are otherwise sampled only while idle, and a
+    // calibration requested together with START runs first.
+    logic start_pending, calibrate_pending;
 
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            busy  <= 1'b0;
-            cycle <= '0;
-            RST   <= 1'b1;
-            CODE  <= '0;
-            OVER  <= 1'b0;
-            DONE  <= 1'b0;
-        end else if (!busy) begin
-            if (START) begin
-                busy  <= 1'b1;
-                cycle <= '0;
-                DONE  <= 1'b0;
-            end
-        end else if (cycle == FINE_LAST) begin
-            busy  <= 1'b0;
-            cycle <= '0;
-            RST   <= 1'b1;
-            CODE  <= (sum > CODE_MAX) ? CODE_MAX[12:0] : sum[12:0];
-            OVER  <= (sum > CODE_MAX) || (F == 8'd0) || (F == 8'd255);
-            DONE  <= 1'b1;
+            mode              <= IDLE;
+            cycle             <= '0;
+            RST               <= 1'b1;
+            CODE              <= '0;
+            OVER              <= 1'b0;
+            DONE              <= 1'b0;
+            SPAN              <= SPAN_UNITY;
+            reciprocal        <= RECIPROCAL_UNITY;
+            CALERR            <= 1'b0;
+            first_fine        <= FINE_START;
+            total             <= '0;
+            clipped           <= 1'b0;
+            pair              <= '0;
+            remainder         <= '0;
+            start_pending     <= 1'b0;
+            calibrate_pending <= CALIBRATE_AT_RESET;
         end else begin
-            cycle <= cycle + 1'b1;
-            if (cycle == EXCITE - 1)
-                RST <= 1'b0;
+            case (mode)
+                IDLE: begin
+                    if (start_pending || (START && !CAL && !calibrate_pending)) begin
+                        mode          <= CONVERT;
+                        cycle         <= '0;
+                        DONE          <= 1'b0;
+                        start_pending <= 1'b0;
+                    end else if (CAL || calibrate_pending) begin
+                        mode              <= CALIBRATE;
+                        cycle             <= '0;
+                        pair              <= '0;
+                        total             <= '0;
+                        clipped           <= 1'b0;
+                        start_pending     <= START;
+                        calibrate_pending <= 1'b0;
+                    end
+                end
+
+                CONVERT: begin
+                    if (cycle == FINE_LAST) begin
+                        mode  <= IDLE;
+                        cycle <= '0;
+                        RST   <= 1'b1;
+                        CODE  <= result_low ? 13'd0 : result_high ? CODE_MAX[12:0] : result[12:0];
+                        OVER  <= result_low || result_high || F == 8'd0 || F == 8'd255;
+                        DONE  <= 1'b1;
+                    end else begin
+                        cycle <= cycle + 1'b1;
+                        if (cycle == EXCITE - 1)
+                            RST <= 1'b0;
+                    end
+                end
+
+                CALIBRATE: begin
+                    if (START)
+                        start_pending <= 1'b1;
+                    cycle <= cycle + 1'b1;
+                    if (cycle == 0)
+                        RST <= 1'b0;
+                    if (cycle == FIRST_LAST)
+                        first_fine <= F;
+                    if (cycle == SECOND_LAST) begin
+                        RST     <= 1'b1;
+                        total   <= total_next;
+                        clipped <= clipped_next;
+                    end
+                    if (cycle == PAIR_LAST) begin
+                        cycle <= '0;
+                        pair  <= pair + 1'b1;
+                        if (pair == PAIRS - 1) begin
+                            if (!clipped && total >= $signed(SPAN_LOW) && total <= $signed(SPAN_HIGH)) begin
+                                mode       <= DIVIDE;
+                                SPAN       <= total[10:0];
+                                reciprocal <= '0;
+                                remainder  <= DIVIDEND_TOP;
+                                CALERR     <= 1'b0;
+                            end else begin
+                                mode   <= IDLE;
+                                CALERR <= 1'b1;
+                            end
+                        end
+                    end
+                end
+
+                DIVIDE: begin
+                    if (START)
+                        start_pending <= 1'b1;
+                    if (remainder_shifted >= {1'b0, SPAN}) begin
+                        remainder  <= 11'(remainder_shifted - {1'b0, SPAN});
+                        reciprocal <= {reciprocal[18:0], 1'b1};
+                    end else begin
+                        remainder  <= remainder_shifted[10:0];
+                        reciprocal <= {reciprocal[18:0], 1'b0};
+                    end
+                    cycle <= cycle + 1'b1;
+                    if (cycle == DIVIDE_LAST) begin
+                        mode  <= IDLE;
+                        cycle <= '0;
+                    end
+                end
+
+                default: mode <= IDLE;
+            endcase
         end
     end
 
@@ -126,7 +289,7 @@ module arccap_sequencer #(
         logic [5:0] next;
         int         position;
         next     = value;
-        position = coarse_bit(c);
+        position = coarse_bit(int'(c));
         if (!running)
             next = '0;
         else if (c == EXCITE)
@@ -140,15 +303,12 @@ module arccap_sequencer #(
         return next;
     endfunction
 
-    // next fine code after the falling edge of cycle c
+    // next fine code after the falling edge that resolves bit position
     function automatic logic [7:0] fine_step(input logic [7:0] value,
-                                             input logic [WIDTH-1:0] c,
-                                             input logic drop);
+                                             input int position, input logic drop);
         logic [7:0] next;
-        int         position;
         next = value;
-        if (c >= FINE_FIRST && c <= FINE_LAST) begin
-            position = 7 - (int'(c) - FINE_FIRST);
+        if (position < 8) begin
             if (drop)
                 next[position] = 1'b0;
             if (position > 0)
@@ -160,7 +320,7 @@ module arccap_sequencer #(
     logic [5:0] coarse_next;
     logic       enable;
 
-    assign coarse_next = coarse_step(coarse, cycle, busy, CMP);
+    assign coarse_next = coarse_step(coarse, cycle, mode == CONVERT, CMP);
 
     always_ff @(negedge CLK or negedge RST_N) begin
         if (!RST_N) begin
@@ -168,6 +328,7 @@ module arccap_sequencer #(
             EXC    <= 1'b0;
             SMP    <= 1'b0;
             HALF   <= 1'b1;
+            CALUP  <= 1'b0;
             coarse <= '0;
             T      <= '1;
             B      <= '1;
@@ -178,32 +339,63 @@ module arccap_sequencer #(
             for (int j = 0; j < 7; j++)
                 T[j] <= (coarse_next[5:3] <= j);
             B      <= ~coarse_next[2:0];
-            enable <= busy && is_decision(int'(cycle) + 1);
+            enable <= is_decision(mode, int'(cycle) + 1);
 
-            if (!busy) begin
-                MIL  <= 1'b1;
-                EXC  <= 1'b0;
-                SMP  <= 1'b0;
-                HALF <= 1'b1;
-                F    <= FINE_START;
-            end else begin
-                // MIL should fall 100 ns after RST, but only the clock edges
-                // exist, so it falls with the excitation. This is harmless
-                // because the Miller switch sits on internal op-amp nodes.
-                if (cycle == EXCITE) begin
-                    MIL <= 1'b0;
-                    EXC <= 1'b1;
-                    SMP <= 1'b1;
+            case (mode)
+                CONVERT: begin
+                    // MIL should fall 100 ns after RST, but only the clock
+                    // edges exist, so it falls with the excitation. This is
+                    // harmless because the Miller switch sits on internal
+                    // op-amp nodes.
+                    if (cycle == EXCITE) begin
+                        MIL <= 1'b0;
+                        EXC <= 1'b1;
+                        SMP <= 1'b1;
+                    end
+
+                    if (cycle == COARSE_6)
+                        HALF <= 1'b0;
+
+                    if (cycle == SAMPLE_OPEN)
+                        SMP <= 1'b0;
+
+                    F <= fine_step(F, fine_bit(mode, int'(cycle)), CMP);
                 end
 
-                if (cycle == COARSE_6)
-                    HALF <= 1'b0;
+                // EXC, and with it OFS, stays low and D stays 0, so F1 and F2
+                // sit near 64 and 192 whatever the sensor
+                CALIBRATE: begin
+                    if (cycle == HALF_STEP) begin
+                        MIL  <= 1'b0;
+                        SMP  <= 1'b1;
+                        HALF <= 1'b0;
+                    end
 
-                if (cycle == SAMPLE_OPEN)
-                    SMP <= 1'b0;
+                    if (cycle == FIRST_OPEN || cycle == SECOND_OPEN)
+                        SMP <= 1'b0;
 
-                F <= fine_step(F, cycle, CMP);
-            end
+                    if (cycle == UNIT_STEP) begin
+                        SMP   <= 1'b1;
+                        CALUP <= 1'b1;
+                        F     <= FINE_START;
+                    end else if (cycle == PAIR_LAST) begin
+                        MIL   <= 1'b1;
+                        HALF  <= 1'b1;
+                        CALUP <= 1'b0;
+                        F     <= FINE_START;
+                    end else
+                        F <= fine_step(F, fine_bit(mode, int'(cycle)), CMP);
+                end
+
+                default: begin
+                    MIL   <= 1'b1;
+                    EXC   <= 1'b0;
+                    SMP   <= 1'b0;
+                    HALF  <= 1'b1;
+                    CALUP <= 1'b0;
+                    F     <= FINE_START;
+                end
+            endcase
         end
     end
 

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import reset_bench  # noqa: E402
 
-OVER_RESET = "            OVER  <= 1'b0;\n            DONE  <= 1'b0;\n        end else if (!busy) begin\n"
+OVER_RESET = "            OVER              <= 1'b0;\n"
 
 
 def figures(output):
@@ -83,7 +83,7 @@ def test_output_without_reset_value_is_caught(tmp_path, monkeypatch, capsys):
     assert source.count(OVER_RESET) == 1
     planted = tmp_path / "arccap_sequencer.sv"
     planted.write_text("// deliberate test bug: OVER is left without its reset value\n"
-                       + source.replace(OVER_RESET, OVER_RESET.replace("            OVER  <= 1'b0;\n", "")))
+                       + source.replace(OVER_RESET, ""))
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert reset_bench.main(["--rtl", str(planted)]) == 0
@@ -104,3 +104,29 @@ def test_conversion_that_never_ends_fails(tmp_path, monkeypatch, capsys):
     captured = capsys.readouterr()
     assert "no DONE within" in captured.err
     assert "unknown_outputs" not in captured.out
+
+
+# Each edit is a deliberate test bug in a copy of the sequencer: a register
+# of the calibration left without its reset value, and the output that must
+# then be reported unknown.
+CALIBRATION_RESETS = {
+    "SPAN": "            SPAN              <= SPAN_UNITY;\n",
+    "CODE": "            reciprocal        <= RECIPROCAL_UNITY;\n",
+    "CALERR": "            CALERR            <= 1'b0;\n",
+}
+
+
+@pytest.mark.parametrize("output", list(CALIBRATION_RESETS))
+def test_calibration_register_without_reset_is_caught(tmp_path, monkeypatch, capsys, output):
+    line = CALIBRATION_RESETS[output]
+    source = reset_bench.RTL.read_text()
+    assert source.count(line) == 1
+    planted = tmp_path / "arccap_sequencer.sv"
+    planted.write_text(f"// deliberate test bug: {line.split('<=')[0].strip()} has no reset value\n"
+                       + source.replace(line, ""))
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert reset_bench.main(["--rtl", str(planted)]) == 0
+    output_text = capsys.readouterr().out
+    assert int(figures(output_text)["unknown_outputs"]) > 0
+    assert f"unknown: {output}" in output_text

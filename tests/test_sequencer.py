@@ -17,6 +17,7 @@ import sequencer_bench  # noqa: E402
 from sequencer_bench import BenchError  # noqa: E402
 
 FAULT = ROOT / "tests" / "faults" / "fine_sense.patch"
+CALIBRATION_FAULT = ROOT / "tests" / "faults" / "calibration_unit_early.patch"
 SCRIPT = ROOT / "scripts" / "sequencer_bench.py"
 
 
@@ -49,13 +50,26 @@ def bench_text(failures, listed=None, checks=100):
 
 # ---------------------------------------------------------------- clean RTL
 
-@pytest.mark.parametrize("suite, conversions", [("design", 62), ("skewed", 200)])
+@pytest.mark.parametrize("suite, conversions, calibrations", [("design", 118, 14), ("skewed", 200, 1)])
 @pytest.mark.parametrize("settle_cycles", [0, 1])
-def test_bench_passes(tmp_path, settle_cycles, suite, conversions):
+def test_bench_passes(tmp_path, settle_cycles, suite, conversions, calibrations):
     image = sequencer_bench.compile_bench(ROOT, tmp_path, settle_cycles)
     output = sequencer_bench.run_suite(ROOT, image, suite, tmp_path / "bench.log")
     assert sequencer_bench.read_failures(output) == 0, "\n".join(failed_lines(output))
     assert f"conversions = {conversions}" in output.splitlines()
+    assert f"calibrations = {calibrations}" in output.splitlines()
+
+
+def test_design_suite_spans_both_sides_of_128(tmp_path):
+    image = sequencer_bench.compile_bench(ROOT, tmp_path, 0)
+    output = sequencer_bench.run_suite(ROOT, image, "design", tmp_path / "bench.log")
+    spans = [int(line.split("SPAN ")[1].split(",")[0]) for line in output.splitlines()
+             if "pairs sum to" in line and line.endswith("CALERR 0")]
+    rejected = [line for line in output.splitlines() if "pairs sum to" in line and line.endswith("CALERR 1")]
+    assert min(spans) < 1000 and max(spans) > 1060
+    assert any(span % 8 for span in spans) and any(span % 8 == 0 and span != 1024 for span in spans)
+    assert len(rejected) == 5
+    assert "calibration, F1 clipped at 0: pairs sum to 964, SPAN 1073, CALERR 1" in output
 
 
 def test_command_prints_sum(tmp_path):
@@ -143,6 +157,21 @@ def test_command_fails_without_its_sources(tmp_path):
 
 # ---------------------------------------------------------------- planted bugs
 
+def test_planted_calibration_fault(tmp_path):
+    root = copy_project(tmp_path / "project")
+    result = subprocess.run(["patch", "-p1", "-i", str(CALIBRATION_FAULT)], cwd=root,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert CALIBRATION_FAULT.read_text().startswith("This is a deliberate test bug")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    assert sequencer_bench.bench_failures(root, folder) > 0
+    lines = [line for log in folder.glob("*.log") for line in failed_lines(log.read_text())]
+    assert any("CALUP edges" in line for line in lines)
+    assert any("calibration after reset: the pairs sum to" in line and "must accept" in line
+               for line in lines)
+
+
 def test_planted_fine_sense_fault(tmp_path):
     root = copy_project(tmp_path / "project")
     result = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=root,
@@ -164,23 +193,59 @@ SCHEDULE_BUGS = {
         "localparam int SAMPLE_OPEN = COARSE_6 + 1;",
         "SMP edges"),
     "comparator clocked in the residue cycle": (
-        "enable <= busy && is_decision(int'(cycle) + 1);",
-        "enable <= busy && (is_decision(int'(cycle) + 1) || cycle == COARSE_6);",
+        "enable <= is_decision(mode, int'(cycle) + 1);",
+        "enable <= is_decision(mode, int'(cycle) + 1) || (mode == CONVERT && cycle == COARSE_6);",
         "CMPCLK edges"),
     "DONE a cycle late": (
         "localparam int FINE_LAST   = FINE_FIRST + 7;",
         "localparam int FINE_LAST   = FINE_FIRST + 8;",
         "DONE edges"),
     "OVER missing at fine code 0": (
-        "(F == 8'd0) || (F == 8'd255)",
-        "(F == 8'd255)",
-        "-40.000 fF: OVER 0, expected 1"),
+        "|| F == 8'd0 || F == 8'd255;",
+        "|| F == 8'd255;",
+        "-40.000 fF, SPAN 1024: OVER 0, expected 1"),
     "START taken in the last fine cycle": (
-        "        end else if (cycle == FINE_LAST) begin",
-        "        end else if (START && cycle == FINE_LAST - 1) begin\n"
-        "            cycle <= '0;\n"
-        "        end else if (cycle == FINE_LAST) begin",
+        "                    if (cycle == FINE_LAST) begin",
+        "                    if (START && cycle == FINE_LAST - 1) begin\n"
+        "                        cycle <= '0;\n"
+        "                    end else if (cycle == FINE_LAST) begin",
         "333.300 fF"),
+    "pair difference taken F1 - F2": (
+        "assign difference   = $signed({1'b0, F}) - $signed({1'b0, first_fine});",
+        "assign difference   = $signed({1'b0, first_fine}) - $signed({1'b0, F});",
+        "calibration after reset: SPAN 1024 CALERR 1, pairs sum to 1024 from SPAN 1024"),
+    "clipped codes not rejected": (
+        "    assign clipped_next = clipped || F == 8'd0 || F == 8'd255\n"
+        "                                  || first_fine == 8'd0 || first_fine == 8'd255;",
+        "    assign clipped_next = 1'b0;",
+        "calibration, F1 clipped at 0: SPAN 964 CALERR 0, pairs sum to 964 with a clipped code"),
+    "SPAN off the sum of the pairs": (
+        "SPAN       <= total[10:0];",
+        "SPAN       <= total[10:0] - 11'(difference);",
+        "calibration after reset: SPAN"),
+    "START lost in the pairs": (
+        "                CALIBRATE: begin\n"
+        "                    if (START)\n"
+        "                        start_pending <= 1'b1;\n",
+        "                CALIBRATE: begin\n",
+        "313.875 fF"),
+    "START lost in the division": (
+        "                DIVIDE: begin\n"
+        "                    if (START)\n"
+        "                        start_pending <= 1'b1;\n",
+        "                DIVIDE: begin\n",
+        "213.875 fF"),
+    "CALUP left high after the pair": (
+        "                        CALUP <= 1'b0;\n"
+        "                        F     <= FINE_START;\n"
+        "                    end else",
+        "                        F     <= FINE_START;\n"
+        "                    end else",
+        "CALUP edges"),
+    "span applied with the wrong sign": (
+        "assign fine_offset = {~F[7], F[6:0]};",
+        "assign fine_offset = {F[7], ~F[6:0]};",
+        "CODE"),
 }
 
 
