@@ -21,8 +21,14 @@ set noise_points = 10
 set decision_after = 5n
 set decision_stop = 15n
 .include $ROOT/benches/measure_noise_estimate.inc
+* The reset term and one of the two VREF samples are frozen on SENSE as RST
+* opens, and the rest is taken as SMP opens, so that the model can draw them
+* apart for two samples after one reset.
 if referral_ok
-  echo noise_ff_rms = $&referral_total_ff
+  let noise_reset_ff_rms = sqrt(referral_reset_ff^2 + referral_reference_ff^2/2)
+  let noise_sample_ff_rms = sqrt(referral_amplifier_ff^2 + referral_comparator_ff^2 + referral_reference_ff^2/2)
+  echo noise_reset_ff_rms = $&noise_reset_ff_rms
+  echo noise_sample_ff_rms = $&noise_sample_ff_rms
   let c2_full_ff = $ctwo*1e15
   echo c2_full_ff = $&c2_full_ff
 else

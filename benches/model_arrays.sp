@@ -34,6 +34,8 @@ Rcharge charge  VSS    1e12
 * the kit buffer that drives it in the core.
 *   20 ns   EXCITE 0 -> 1
 *   60 ns   T[6] 1 -> 0, then T[5] to T[0], B[2] to B[0] and HALF, 40 ns apart
+*   500 ns  CALUP 0 -> 1
+*   540 ns  CALDN 1 -> 0
 Vexcite src_excite VSS pwl(0 0 20n 0 21n {vdd})
 Vt6     src_t6     VSS pwl(0 {vdd} 60n {vdd} 61n 0)
 Vt5     src_t5     VSS pwl(0 {vdd} 100n {vdd} 101n 0)
@@ -46,8 +48,8 @@ Vb2     src_b2     VSS pwl(0 {vdd} 340n {vdd} 341n 0)
 Vb1     src_b1     VSS pwl(0 {vdd} 380n {vdd} 381n 0)
 Vb0     src_b0     VSS pwl(0 {vdd} 420n {vdd} 421n 0)
 Vhalf   src_half   VSS pwl(0 {vdd} 460n {vdd} 461n 0)
-Vcalup  src_calup  VSS {vdd}
-Vcaldn  src_caldn  VSS 0
+Vcalup  src_calup  VSS pwl(0 0 500n 0 501n {vdd})
+Vcaldn  src_caldn  VSS pwl(0 {vdd} 540n {vdd} 541n 0)
 
 * Fine CDAC from code 128 with SMP closed onto RES. SMP opens at 20 ns and
 * the bits move one at a time with TOP floating, F[7] first.
@@ -108,7 +110,7 @@ xwires  sense res top vref exc cmp_raw VSS arccap_wires
 .control
 set num_threads=1
 save v(vdd) v(top) v(exc) v(charge)
-tran 1n 500n 0 5n
+tran 1n 600n 0 5n
 set failed = 0
 
 * supply
@@ -136,7 +138,7 @@ end
 
 * charge into SENSE, 5 ns before to 35 ns after each edge
 let edge = 20n
-foreach line excite t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 half
+foreach line excite t6 t5 t4 t3 t2 t1 t0 b2 b1 b0 half calup caldn
   let from = edge - 5n
   let to = edge + 35n
   let charge_before = 1e30

@@ -4,22 +4,42 @@
 
 `timescale 1ns/1ps
 
-module model_ramp;
+module model_ramp #(
+    parameter bit CALIBRATE_AT_RESET = 1'b1
+);
 
     localparam real PERIOD = 1000.0;
 
     logic        clk = 1'b0, rst_n = 1'b0, start = 1'b0;
     logic [12:0] code;
-    logic [7:0]  span;
-    logic        done, over;
+    logic [10:0] span;
+    logic        calerr, done, over;
     real         sensor = 0.0;
 
-    arccap_model converter (
+    arccap_model #(.CALIBRATE_AT_RESET(CALIBRATE_AT_RESET)) converter (
         .CLK(clk), .RST_N(rst_n), .START(start), .CAL(1'b0), .SENSOR_FF(sensor),
-        .CODE(code), .SPAN(span), .DONE(done), .OVER(over)
+        .CODE(code), .SPAN(span), .CALERR(calerr), .DONE(done), .OVER(over)
     );
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // -------------------------------------------------------------------------
+    // Calibration pairs
+    // -------------------------------------------------------------------------
+
+    // F changes on falling edges only, so the value at the rising edge before
+    // CALUP rises is F1, and F still holds F2 when RST closes with CALUP high
+    logic [7:0] fine_at_rise = 8'd128, first_fine = 8'd128;
+
+    always @(posedge clk)
+        fine_at_rise = converter.f;
+
+    always @(posedge converter.calup)
+        first_fine = fine_at_rise;
+
+    always @(posedge converter.rst)
+        if (converter.calup === 1'b1)
+            $display("model_ramp_pair = %0d %0d", first_fine, converter.f);
 
     // -------------------------------------------------------------------------
     // Sensor list in, codes out
@@ -53,7 +73,8 @@ module model_ramp;
             if (fields != 1)
                 $fatal(1, "model_ramp: unparsed sensor line '%s'", line);
 
-            // START is taken on a rising edge while the sequencer is idle
+            // START is taken on a rising edge while the sequencer is idle, and
+            // one that arrives during the calibration after reset waits for it
             @(negedge clk);
             sensor = value;
             start  = 1'b1;
@@ -66,6 +87,8 @@ module model_ramp;
 
         $fclose(sensors_file);
         $fclose(codes_file);
+        $display("model_ramp_span = %0d", span);
+        $display("model_ramp_calibration_error = %0d", calerr);
         $display("model_ramp_conversions = %0d", count);
         $finish;
     end

@@ -5,7 +5,8 @@
 `timescale 1ns/1ps
 
 module arccap_model #(
-    parameter int SETTLE_CYCLES = 0
+    parameter int SETTLE_CYCLES      = 0,
+    parameter bit CALIBRATE_AT_RESET = 1'b1
 ) (
     input  logic        CLK,
     input  logic        RST_N,
@@ -13,7 +14,8 @@ module arccap_model #(
     input  logic        CAL,
     input  real         SENSOR_FF,
     output logic [12:0] CODE,
-    output logic [7:0]  SPAN,
+    output logic [10:0] SPAN,
+    output logic        CALERR,
     output logic        DONE,
     output logic        OVER
 );
@@ -28,18 +30,20 @@ module arccap_model #(
     logic [2:0] b;
     logic [7:0] f;
 
-    arccap_sequencer #(.SETTLE_CYCLES(SETTLE_CYCLES)) sequencer (
+    arccap_sequencer #(
+        .SETTLE_CYCLES(SETTLE_CYCLES), .CALIBRATE_AT_RESET(CALIBRATE_AT_RESET)
+    ) sequencer (
         .CLK(CLK), .RST_N(RST_N), .START(START), .CAL(CAL), .CMP(cmp),
         .RST(rst), .MIL(mil), .EXC(exc), .T(t), .B(b), .HALF(half),
         .CALUP(calup), .CALDN(caldn), .SMP(smp), .F(f), .CMPCLK(cmpclk),
-        .CODE(CODE), .SPAN(SPAN), .DONE(DONE), .OVER(OVER)
+        .CODE(CODE), .SPAN(SPAN), .CALERR(CALERR), .DONE(DONE), .OVER(OVER)
     );
 
     // -------------------------------------------------------------------------
     // Parameters from the block runs
     // -------------------------------------------------------------------------
 
-    localparam int COUNT = 34;
+    localparam int COUNT = 37;
 
     // names of the parameter file, in the order of the values below
     string name_of [0:COUNT-1] = '{
@@ -47,12 +51,13 @@ module arccap_model #(
         "t0_charge_fc",     "t1_charge_fc",     "t2_charge_fc",     "t3_charge_fc",
         "t4_charge_fc",     "t5_charge_fc",     "t6_charge_fc",
         "b0_charge_fc",     "b1_charge_fc",     "b2_charge_fc",     "half_charge_fc",
+        "calup_charge_fc",  "caldn_charge_fc",
         "c2_empty_ff",      "c2_full_ff",       "amp_offset_v",     "reset_step_v",
         "settle_tau_ns",    "slew_v_per_us",    "res_low_v",        "res_high_v",
         "top_offset_v",
         "f0_step_v",        "f1_step_v",        "f2_step_v",        "f3_step_v",
         "f4_step_v",        "f5_step_v",        "f6_step_v",        "f7_step_v",
-        "comparator_offset_v", "noise_ff_rms"
+        "comparator_offset_v", "noise_reset_ff_rms", "noise_sample_ff_rms"
     };
 
     real              value_of [0:COUNT-1];
@@ -70,6 +75,7 @@ module arccap_model #(
     real t_charge [0:6];
     real b_charge [0:2];
     real half_charge;
+    real calup_charge, caldn_charge;
     real c2_empty, c2_full;
     real amp_offset, reset_step;
     real tau, slew;
@@ -77,11 +83,12 @@ module arccap_model #(
     real top_offset;
     real f_step [0:7];
     real comparator_offset;
-    real noise_rms;
+    real noise_reset, noise_sample;
 
     string path;
-    int    noise_on = 0;
-    int    seed     = 1;
+    int    noise_on          = 0;
+    int    calibration_noise = 0;
+    int    seed              = 1;
 
     initial begin
         int    file, fields, index, line_number;
@@ -91,6 +98,7 @@ module arccap_model #(
         if (!$value$plusargs("parameters=%s", path))
             $fatal(1, "arccap_model: no +parameters=FILE");
         void'($value$plusargs("noise=%d", noise_on));
+        void'($value$plusargs("calibration_noise=%d", calibration_noise));
         void'($value$plusargs("seed=%d", seed));
 
         file = $fopen(path, "r");
@@ -126,19 +134,22 @@ module arccap_model #(
         for (int i = 0; i < 3; i++)
             b_charge[i]   = value_of[11 + i];
         half_charge       = value_of[14];
-        c2_empty          = value_of[15];
-        c2_full           = value_of[16];
-        amp_offset        = value_of[17];
-        reset_step        = value_of[18];
-        tau               = value_of[19];
-        slew              = value_of[20];
-        res_low           = value_of[21];
-        res_high          = value_of[22];
-        top_offset        = value_of[23];
+        calup_charge      = value_of[15];
+        caldn_charge      = value_of[16];
+        c2_empty          = value_of[17];
+        c2_full           = value_of[18];
+        amp_offset        = value_of[19];
+        reset_step        = value_of[20];
+        tau               = value_of[21];
+        slew              = value_of[22];
+        res_low           = value_of[23];
+        res_high          = value_of[24];
+        top_offset        = value_of[25];
         for (int k = 0; k < 8; k++)
-            f_step[k]     = value_of[24 + k];
-        comparator_offset = value_of[32];
-        noise_rms         = value_of[33];
+            f_step[k]     = value_of[26 + k];
+        comparator_offset = value_of[34];
+        noise_reset       = value_of[35];
+        noise_sample      = value_of[36];
 
         if (tau <= 0.0 || slew <= 0.0 || c2_empty <= 0.0 || c2_full <= 0.0 || res_high <= res_low)
             $fatal(1, "arccap_model: %s holds a time constant, slew, C2 or RES window out of range", path);
@@ -148,23 +159,46 @@ module arccap_model #(
     // Summing node
     // -------------------------------------------------------------------------
 
-    // Charge into SENSE since the reset opened, in fC. The coarse plates and
-    // the offset unit each add the charge that their block run measured.
-    real noise_charge = 0.0;
+    // Charge into SENSE since the reset opened, in fC. Each plate adds the
+    // charge that its block run measured for its edge, counted from the level
+    // that it held when the reset opened.
+    logic       exc_open = 1'b0, half_open = 1'b1, calup_open = 1'b0, caldn_open = 1'b1;
+    logic [6:0] t_open = '1;
+    logic [2:0] b_open = '1;
+
+    // Noise is drawn in two parts, at every draw point whether or not it is
+    // applied, so that runs of one seed see the same draws: the reset part is
+    // frozen on SENSE as RST opens, the sample part is taken with the residue
+    // as SMP opens. +calibration_noise=1 applies both to samples taken with
+    // EXC low since the reset, which the calibration alone takes.
+    real  reset_noise  = 0.0;
+    real  sample_noise = 0.0;
+    logic excited      = 1'b0;
+
+    function automatic real draw(input real rms);
+        return rms * excite_swing * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    endfunction
+
+    function automatic logic noisy();
+        return noise_on != 0 || (calibration_noise != 0 && !excited);
+    endfunction
+
+    // +1 for a rising plate, -1 for a falling one
+    function automatic real moved(input logic now, input logic was);
+        return real'(now === 1'b1) - real'(was === 1'b1);
+    endfunction
 
     function automatic real injected();
         real charge;
-        charge = noise_charge;
-        if (exc)
-            charge += SENSOR_FF * excite_swing + excite_charge;
+        charge = noisy() ? reset_noise : 0.0;
+        charge += moved(exc, exc_open) * (SENSOR_FF * excite_swing + excite_charge);
         for (int j = 0; j < 7; j++)
-            if (!t[j])
-                charge += t_charge[j];
+            charge -= moved(t[j], t_open[j]) * t_charge[j];
         for (int i = 0; i < 3; i++)
-            if (!b[i])
-                charge += b_charge[i];
-        if (!half)
-            charge += half_charge;
+            charge -= moved(b[i], b_open[i]) * b_charge[i];
+        charge -= moved(half, half_open) * half_charge;
+        charge += moved(calup, calup_open) * calup_charge;
+        charge -= moved(caldn, caldn_open) * caldn_charge;
         return charge;
     endfunction
 
@@ -225,14 +259,21 @@ module arccap_model #(
         res_since = $realtime;
     end
 
-    // The frozen noise of reset and amplification is drawn once a
-    // conversion, as RST opens and before RES takes its new target.
     logic in_reset = 1'b1;
 
-    always @(rst or exc or t or b or half or SENSOR_FF) begin
-        if (in_reset && !rst)
-            noise_charge = noise_on ? noise_rms * excite_swing
-                                      * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
+    always @(rst or exc or t or b or half or calup or caldn or SENSOR_FF) begin
+        if (in_reset && !rst) begin
+            exc_open    = exc;
+            t_open      = t;
+            b_open      = b;
+            half_open   = half;
+            calup_open  = calup;
+            caldn_open  = caldn;
+            excited     = 1'b0;
+            reset_noise = draw(noise_reset);
+        end
+        if (exc)
+            excited = 1'b1;
         in_reset = (rst !== 1'b0);
         retarget();
     end
@@ -243,8 +284,10 @@ module arccap_model #(
 
     real top_held = 0.0;
 
-    always @(negedge smp)
-        top_held = residue() + top_offset;
+    always @(negedge smp) begin
+        sample_noise = draw(noise_sample);
+        top_held     = residue() + top_offset - (noisy() ? sample_noise : 0.0) / feedback();
+    end
 
     // TOP for a fine code, from the held residue and the measured bit steps
     function automatic real top_level(input real held, input logic [7:0] code);

@@ -5,10 +5,13 @@
 """Command bench: the same corner on the transistors and on the model.
 
 The transistor converter (extracted residue amplifier) converts 0, 250 and
-500 fF at the tolerance of the converter benches. The block runs of this corner give the model its parameters, and the
-model converts the same three values with its noise off, because transistor
-transients carry no noise. Each side is calibrated on its own 0 and 500 fF
-codes, and gap_250_ff is the size of the difference of the two readings.
+500 fF at the tolerance of the converter benches. The block runs of this
+corner give the model its parameters, and the model converts the same three
+values with its noise off, because transistor transients carry no noise.
+The transistor benches skip the fine-gain calibration and keep SPAN at
+128.0, so the model here is built without it too. Each side is calibrated on
+its own 0 and 500 fF codes, and gap_250_ff is the size of the difference of
+the two readings.
 """
 
 import os
@@ -24,6 +27,7 @@ import model_figures
 import model_parameters
 
 SENSORS_FF = (0.0, 250.0, 500.0)
+UNCALIBRATED_SPAN = 1024
 
 
 def reading_250(codes):
@@ -32,6 +36,14 @@ def reading_250(codes):
     if high <= low:
         raise model_figures.FigureError(f"the code does not rise from 0 to 500 fF ({low} to {high})")
     return 500.0 * (middle - low) / (high - low)
+
+
+def check_uncalibrated(text):
+    """Refuse a model run that calibrated, since the transistor benches do not."""
+    pairs, span, _ = model_bench.read_calibration(text)
+    if pairs or span != UNCALIBRATED_SPAN:
+        raise model_bench.ModelError(f"the model ran {len(pairs)} calibration pairs and ended at SPAN {span}, "
+                                     f"where the transistor benches keep {UNCALIBRATED_SPAN}")
 
 
 def transistor_codes(folder):
@@ -50,10 +62,11 @@ def model_codes(folder):
     blocks = folder / "blocks"
     blocks.mkdir(parents=True, exist_ok=True)
     model_parameters.collect(blocks)
-    image = model_bench.compile_model(blocks)
+    image = model_bench.compile_model(blocks, calibrate=False)
     listing = model_bench.write_sensors(blocks / "agree.sensors", SENSORS_FF)
     codes = model_bench.convert(image, blocks / "model.parameters", listing,
                                 blocks / "agree.codes", False, model_bench.seed())
+    check_uncalibrated(model_bench.run_log(codes))
     sensor, code, over = model_figures.read_codes(codes)
     if over.any():
         raise model_figures.FigureError("a model conversion of 0, 250 or 500 fF raised OVER")

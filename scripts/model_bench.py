@@ -5,13 +5,18 @@
 """Command bench: block runs at this corner and sample, then the model.
 
 The block runs write model.parameters in the run folder. The model then
-converts 16 times each at 0 and 500 fF for the two-point calibration and a
-ramp of 2001 points over 0 to 500 fF, once with its noise on and once with
-it off. INL is read with the noise off and ENOB with it on.
+measures its fine span after reset, converts 16 times each at 0 and 500 fF
+for the two-point calibration and a ramp of 2001 points over 0 to 500 fF,
+once with its noise on and once with it off. INL is read with the noise off
+and ENOB with it on. Both runs calibrate with the noise on, from the same
+draws, because the chip always does; a third, short run calibrates without
+noise for comparison.
 """
 
+import math
 import os
 import pathlib
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -27,6 +32,9 @@ SOURCES = [ROOT / "rtl" / "arccap_sequencer.sv",
 CALIBRATION_REPEATS = 16
 RAMP_POINTS = 2001
 RAMP_STEP_FF = 0.25
+PAIRS = 8
+SPAN_EIGHTHS = 8
+DESIGN_SPAN = 128.0
 
 
 class ModelError(Exception):
@@ -35,9 +43,12 @@ class ModelError(Exception):
 
 # ---------------------------------------------------------------- model runs
 
-def compile_model(folder):
-    image = pathlib.Path(folder) / "model_ramp.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", "model_ramp", "-o", str(image),
+def compile_model(folder, calibrate=True):
+    """The ramp bench, with the fine-gain calibration after reset or without it."""
+    name = "model_ramp.vvp" if calibrate else "model_ramp_uncalibrated.vvp"
+    image = pathlib.Path(folder) / name
+    result = subprocess.run(["iverilog", "-g2012", "-s", "model_ramp",
+                             f"-Pmodel_ramp.CALIBRATE_AT_RESET={int(calibrate)}", "-o", str(image),
                              *map(str, SOURCES)], capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed:\n{result.stdout}{result.stderr}")
@@ -58,13 +69,14 @@ def write_sensors(path, values):
     return path
 
 
-def convert(image, parameters_path, sensors_path, codes_path, noise, seed):
-    """Run the model over a sensor list and return the codes file."""
+def convert(image, parameters_path, sensors_path, codes_path, noise, seed, calibration_noise=False):
+    """Run the model over a sensor list and return the codes file; its log lies beside it."""
     count = sum(1 for line in pathlib.Path(sensors_path).read_text().splitlines()
                 if line.strip() and not line.startswith("#"))
     result = subprocess.run(["vvp", "-n", str(image), f"+parameters={parameters_path}",
                              f"+sensors={sensors_path}", f"+codes={codes_path}",
-                             f"+noise={int(noise)}", f"+seed={seed}"],
+                             f"+noise={int(noise)}", f"+calibration_noise={int(calibration_noise)}",
+                             f"+seed={seed}"],
                             capture_output=True, text=True)
     log = pathlib.Path(codes_path).with_suffix(".log")
     log.write_text(result.stdout + result.stderr)
@@ -84,21 +96,95 @@ def seed():
         raise ModelError(f"SIGNOFF_SEED is not a whole number: {text}")
 
 
+# ---------------------------------------------------------------- calibration
+
+def read_calibration(text):
+    """Pairs, SPAN and the rejection flag that a ramp run printed."""
+    pairs = []
+    for line in text.splitlines():
+        if not line.startswith("model_ramp_pair ="):
+            continue
+        match = re.fullmatch(r"model_ramp_pair = (\d+) (\d+)", line.strip())
+        if not match:
+            raise ModelError(f"unparsed calibration pair: {line}")
+        first, second = int(match.group(1)), int(match.group(2))
+        if not (0 <= first <= 255 and 0 <= second <= 255):
+            raise ModelError(f"fine code out of range in {line}")
+        pairs.append((first, second))
+    values = {}
+    for name in ("span", "calibration_error"):
+        found = re.findall(rf"^model_ramp_{name} = (\S*)$", text, flags=re.MULTILINE)
+        if len(found) != 1 or not re.fullmatch(r"\d+", found[0]):
+            raise ModelError(f"expected one model_ramp_{name} count, found {found}")
+        values[name] = int(found[0])
+    return pairs, values["span"], values["calibration_error"]
+
+
+def measured_span(text):
+    """S in codes per unit from SPAN, checked against the pairs that gave it."""
+    pairs, span, rejected = read_calibration(text)
+    if len(pairs) != PAIRS:
+        raise ModelError(f"the calibration ran {len(pairs)} pairs, not {PAIRS}")
+    if rejected:
+        raise ModelError(f"the calibration was rejected, pairs {pairs}")
+    total = sum(second - first for first, second in pairs)
+    if span != total:
+        raise ModelError(f"SPAN {span} is not the sum {total} of the pair differences {pairs}")
+    return span / SPAN_EIGHTHS
+
+
+def span_error(span_codes_per_cu, measured):
+    """Fine span after calibration, codes per coarse unit, and its distance from 128."""
+    if measured <= 0.0:
+        raise ModelError(f"measured span {measured} is not positive")
+    calibrated = span_codes_per_cu * DESIGN_SPAN / measured
+    return calibrated, abs(calibrated - DESIGN_SPAN)
+
+
+def pair_spread(text):
+    """rms spread of F1 and of F2 - F1 over the pairs, in codes."""
+    pairs, _, _ = read_calibration(text)
+    if len(pairs) < 2:
+        raise ModelError("fewer than two calibration pairs to spread")
+    def rms(values):
+        mean = sum(values) / len(values)
+        return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return rms([first for first, _ in pairs]), rms([second - first for first, second in pairs])
+
+
+def run_log(codes_path):
+    return pathlib.Path(codes_path).with_suffix(".log").read_text()
+
+
 # ---------------------------------------------------------------- figures
 
 def ramp_figures(folder, parameters):
     folder = pathlib.Path(folder)
     image = compile_model(folder)
     sensors = write_sensors(folder / "ramp.sensors", calibration_set() + ramp())
+    alone = write_sensors(folder / "span.sensors", [0.0])
     parameters_path = folder / "model.parameters"
     draw = seed()
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(3) as pool:
         noisy = pool.submit(convert, image, parameters_path, sensors,
                             folder / "ramp_noise.codes", True, draw)
         quiet = pool.submit(convert, image, parameters_path, sensors,
-                            folder / "ramp_quiet.codes", False, draw)
+                            folder / "ramp_quiet.codes", False, draw, True)
+        silent = pool.submit(convert, image, parameters_path, alone,
+                             folder / "span_quiet.codes", False, draw)
         noisy_figures = model_figures.ramp_figures(noisy.result(), 2 * CALIBRATION_REPEATS)
         quiet_figures = model_figures.ramp_figures(quiet.result(), 2 * CALIBRATION_REPEATS)
+        silent.result()
+
+    measured = measured_span(run_log(folder / "ramp_noise.codes"))
+    if measured_span(run_log(folder / "ramp_quiet.codes")) != measured:
+        raise ModelError("the runs with and without noise calibrated to different spans")
+    measured_silent = measured_span(run_log(folder / "span_quiet.codes"))
+    first_rms, pair_rms = pair_spread(run_log(folder / "ramp_noise.codes"))
+
+    uncalibrated = model_figures.span_codes_per_cu(parameters)
+    calibrated, error = span_error(uncalibrated, measured)
+    _, error_silent = span_error(uncalibrated, measured_silent)
     return {
         "inl_ff": quiet_figures["inl_ff"],
         "enob_bits": noisy_figures["enob_bits"],
@@ -106,8 +192,14 @@ def ramp_figures(folder, parameters):
         "inl_noise_on_ff": noisy_figures["inl_ff"],
         "ramp_points": quiet_figures["points"],
         "over_count": quiet_figures["over_count"] + noisy_figures["over_count"],
-        "span_codes_per_cu": model_figures.span_codes_per_cu(parameters),
-        "noise_ff_rms": parameters["noise_ff_rms"],
+        "span_codes_per_cu": uncalibrated,
+        "span_measured_codes": measured,
+        "span_calibrated_codes": calibrated,
+        "span_error_codes": error,
+        "span_error_noise_off_codes": error_silent,
+        "calibration_first_rms_codes": first_rms,
+        "calibration_pair_rms_codes": pair_rms,
+        "noise_ff_rms": math.hypot(parameters["noise_reset_ff_rms"], parameters["noise_sample_ff_rms"]),
     }
 
 

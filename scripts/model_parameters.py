@@ -24,10 +24,14 @@ DECKS = {
         "t0_charge_fc", "t1_charge_fc", "t2_charge_fc", "t3_charge_fc",
         "t4_charge_fc", "t5_charge_fc", "t6_charge_fc",
         "b0_charge_fc", "b1_charge_fc", "b2_charge_fc", "half_charge_fc",
+        "calup_charge_fc", "caldn_charge_fc",
         "f0_step_v", "f1_step_v", "f2_step_v", "f3_step_v",
         "f4_step_v", "f5_step_v", "f6_step_v", "f7_step_v",
     ),
-    "model_amplifier": ("vref_v", "amp_offset_v", "c2_empty_ff", "c2_full_ff", "noise_ff_rms"),
+    "model_amplifier": (
+        "vref_v", "amp_offset_v", "c2_empty_ff", "c2_full_ff",
+        "noise_reset_ff_rms", "noise_sample_ff_rms",
+    ),
     "model_settling": (
         "reset_step_v", "settle_tau_ns", "slew_v_per_us", "res_low_v", "res_high_v",
         "top_offset_v",
@@ -42,6 +46,7 @@ NAMES = (
     "t0_charge_fc", "t1_charge_fc", "t2_charge_fc", "t3_charge_fc",
     "t4_charge_fc", "t5_charge_fc", "t6_charge_fc",
     "b0_charge_fc", "b1_charge_fc", "b2_charge_fc", "half_charge_fc",
+    "calup_charge_fc", "caldn_charge_fc",
     "c2_empty_ff", "c2_full_ff",
     "amp_offset_v", "reset_step_v", "settle_tau_ns", "slew_v_per_us",
     "res_low_v", "res_high_v",
@@ -49,7 +54,7 @@ NAMES = (
     "f0_step_v", "f1_step_v", "f2_step_v", "f3_step_v",
     "f4_step_v", "f5_step_v", "f6_step_v", "f7_step_v",
     "comparator_offset_v",
-    "noise_ff_rms",
+    "noise_reset_ff_rms", "noise_sample_ff_rms",
 )
 
 FIGURE = re.compile(r"^(\w+) =(.*)$")
@@ -110,7 +115,8 @@ def check(values):
     unit = values["excite_charge_fc"]
     within("excite_charge_fc", unit, 10.0, 30.0)
     ratios = {f"t{j}_charge_fc": -8.0 for j in range(7)}
-    ratios.update(b2_charge_fc=-4.0, b1_charge_fc=-2.0, b0_charge_fc=-1.0, half_charge_fc=-0.5)
+    ratios.update(b2_charge_fc=-4.0, b1_charge_fc=-2.0, b0_charge_fc=-1.0, half_charge_fc=-0.5,
+                  calup_charge_fc=1.0, caldn_charge_fc=-1.0)
     for name, ratio in ratios.items():
         low, high = sorted((0.85 * ratio, 1.15 * ratio))
         within(f"{name} / excite_charge_fc", values[name] / unit, low, high)
@@ -138,7 +144,8 @@ def check(values):
                values[f"f{bit + 1}_step_v"] / values[f"f{bit}_step_v"], 1.8, 2.2)
 
     within("comparator_offset_v", values["comparator_offset_v"], -0.06, 0.06)
-    within("noise_ff_rms", values["noise_ff_rms"], 0.02, 0.5)
+    within("noise_reset_ff_rms", values["noise_reset_ff_rms"], 0.02, 0.5)
+    within("noise_sample_ff_rms", values["noise_sample_ff_rms"], 0.002, 0.2)
     return values
 
 

@@ -23,12 +23,13 @@ KNOWN = {
     "t0_charge_fc": -153.0, "t1_charge_fc": -153.1, "t2_charge_fc": -153.2, "t3_charge_fc": -153.3,
     "t4_charge_fc": -153.4, "t5_charge_fc": -153.5, "t6_charge_fc": -153.6,
     "b0_charge_fc": -19.125, "b1_charge_fc": -38.5, "b2_charge_fc": -76.75, "half_charge_fc": -9.625,
+    "calup_charge_fc": 19.27, "caldn_charge_fc": -19.2,
     "c2_empty_ff": 43.125, "c2_full_ff": 43.25,
     "amp_offset_v": 0.00125, "reset_step_v": 0.036, "settle_tau_ns": 110.5, "slew_v_per_us": 20.5,
     "res_low_v": 2.9e-05, "res_high_v": 1.785, "top_offset_v": 5.8e-05,
     "f0_step_v": 0.003515625, "f1_step_v": 0.00703125, "f2_step_v": 0.0140625, "f3_step_v": 0.028125,
     "f4_step_v": 0.05625, "f5_step_v": 0.1125, "f6_step_v": 0.225, "f7_step_v": 0.45,
-    "comparator_offset_v": 0.00203125, "noise_ff_rms": 0.125,
+    "comparator_offset_v": 0.00203125, "noise_reset_ff_rms": 0.121, "noise_sample_ff_rms": 0.033,
 }
 
 
@@ -109,7 +110,12 @@ def test_known_values_pass_the_checks():
     ("c2_full_ff", 86.5),             # twice four units
     ("excite_swing_v", 0.9),
     ("res_high_v", 0.9),
-    ("noise_ff_rms", 0.0),
+    ("noise_reset_ff_rms", 0.0),
+    ("noise_sample_ff_rms", 0.0),
+    ("noise_sample_ff_rms", 0.33),     # the whole noise taken at every sample
+    ("calup_charge_fc", -19.27),      # CALUP driven the wrong way
+    ("caldn_charge_fc", 19.2),
+    ("calup_charge_fc", 38.54),       # two units
 ])
 def test_implausible_values_fail(name, value):
     values = dict(KNOWN, **{name: value})
