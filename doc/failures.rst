@@ -376,3 +376,55 @@ sequencer's testbenches and its flow failed as follows.
    * - The logic power read about 1 mW and then NaN.
      - A switching activity is taken against CMPCLK, which has no period.
      - The activity is given as a density per ns.
+
+8. Sequencer calibration and model
+==================================
+
+The fine-gain calibration in the sequencer, its benches and the model that
+carries it failed as follows. Model figures are from the block runs of the
+schematic bridge, fine CDAC, comparator and bias with the extracted residue
+amplifier, 12 samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The fine span after calibration missed 0.5 codes at slow (0.530) and
+       fast (0.759), with 0.495 at tt.
+     - S is read on the one CALUP unit, whose mismatch against the mean
+       coarse unit alone moves it by up to 0.41 codes (0.2 codes rms), and
+       eight pairs leave 0.25 codes rms of sample noise and quantisation.
+     - None yet. On the same block runs 16, 32 and 64 pairs gave 0.759,
+       0.632 and 0.506 codes at fast, so the unit's own mismatch must be
+       averaged over several units. The row stays unmet.
+   * - Without noise the calibration read S to a whole code, and the span
+       error reached 1.03 codes.
+     - Every pair resolved alike, so nothing dithered the fine search.
+     - The calibration is judged with the model's noise on, as the chip
+       always has it. The model draws its noise at the same points whether
+       it applies it or not, so the ramp without noise calibrates from the
+       same draws as the ramp with it.
+   * - The sequencer testbench read CODE 2 codes from ideal at whole coarse
+       units, with S measured as 127.
+     - The design values put F1 and F2 exactly on decision levels, and the
+       rounding of reals resolved the two ties apart.
+     - The testbench calibrates with the model's calibration noise on.
+   * - The conversion after a calibration started a cycle late in the
+       testbench, and the next CAL was lost.
+     - The testbench waited 212 rising edges, while the sequencer returns
+       idle on the 213th after CAL (192 for the pairs, 20 for the division,
+       then the edge that ends it).
+     - The testbench waits for that edge.
+   * - A planted edit that drops a START arriving in the pairs was not
+       caught.
+     - The testbench's second START pulse, in the division, set the pending
+       START again.
+     - Each pulse is given in a calibration of its own.
+   * - The testbench did not compile, and a message came out blank.
+     - ``before`` is a reserved word, Icarus takes no outputs on a
+       function, and it loses a string that comes out of ``?:``.
+     - Renamed, two functions for the code bounds, and ``if`` for the
+       message strings.

@@ -49,7 +49,7 @@ set_false_path -from [get_ports RST_N]
 # ---------------------------------------------------------------- outputs
 
 # plates and switches settle before the next edge of either polarity
-set data_outputs [get_ports {RST MIL EXC T[*] B[*] HALF CALUP CALDN SMP F[*] CODE[*] SPAN[*] DONE OVER}]
+set data_outputs [get_ports {RST MIL EXC T[*] B[*] HALF CALUP CALDN SMP F[*] CODE[*] SPAN[*] CALERR DONE OVER}]
 
 set_load $pin_load [all_outputs]
 set_output_delay -clock clk -max $output_margin $data_outputs

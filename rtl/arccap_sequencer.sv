@@ -73,7 +73,10 @@ module arccap_sequencer #(
     localparam logic [13:0] CODE_MAX   = 14'd8191;
 
     // SPAN is S in eighths of a code, which is the sum of the eight pair
-    // differences. 128.0 makes CODE equal 128 D + F exactly.
+    // differences. 128.0 makes CODE equal 128 D + F exactly. A calibration
+    // with F1 or F2 at 0 or 255, or with S outside 120 to 136 codes, keeps
+    // the old SPAN and raises CALERR, which holds until a calibration is
+    // accepted or RST_N falls.
     localparam logic [10:0] SPAN_UNITY = 11'd1024;
     localparam logic [11:0] SPAN_LOW   = 12'd960;
     localparam logic [11:0] SPAN_HIGH  = 12'd1088;
@@ -84,7 +87,7 @@ module arccap_sequencer #(
     localparam logic [19:0] RECIPROCAL_UNITY = 20'd524288;
     localparam logic [10:0] DIVIDEND_TOP     = 11'd512;
 
-    // spare unit, held high
+    // spare unit, held high, since the calibration steps CALUP alone
     assign CALDN = 1'b1;
 
     // -------------------------------------------------------------------------
@@ -161,7 +164,8 @@ module arccap_sequencer #(
     assign clipped_next = clipped || F == 8'd0 || F == 8'd255
                                   || first_fine == 8'd0 || first_fine == 8'd255;
 
-    // restoring division of 2^29 by SPAN, one quotient bit a cycle
+    // Restoring division of 2^29 by SPAN, one quotient bit a cycle. It starts
+    // from a remainder of 2^9, which the window keeps below SPAN.
     assign remainder_shifted = {remainder, 1'b0};
 
     // -------------------------------------------------------------------------
