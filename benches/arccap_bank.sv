@@ -37,8 +37,8 @@ module arccap_bank #(
             bank_out_4, bank_out_5, bank_out_6, bank_out_7} = lines;
 
     // The transistor benches convert within microseconds of reset and cannot
-    // wait some 200 us for the fine-gain calibration, so these sequencers skip
-    // it and keep SPAN at 128.0, which gives CODE = 128 D + F.
+    // wait 1.56 ms for the fine-gain calibration, so these sequencers skip it
+    // and keep SPAN at 128.0, which gives CODE = 128 D + F.
     for (genvar k = 0; k < N; k++) begin : converter
         logic        rst, mil, exc, half, calup, caldn, smp, cmpclk, calerr, done, over;
         logic [6:0]  t;

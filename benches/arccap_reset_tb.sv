@@ -6,11 +6,12 @@
 
 module arccap_reset_tb;
 
-    localparam real PERIOD   = 1000.0;
-    localparam int  OUTPUTS  = 53;
-    localparam int  TIMEOUT  = 60;
-    localparam int  CALIBRATION_EDGES = 2 * 216;
-    localparam int  SEED     = 1717;
+    localparam real PERIOD            = 1000.0;
+    localparam int  OUTPUTS           = 53;
+    localparam int  TIMEOUT           = 60;
+    localparam int  PAIRS             = 64;
+    localparam int  CALIBRATION_EDGES = 2 * (PAIRS * 24 + 24);
+    localparam int  SEED              = 1717;
 
     // -------------------------------------------------------------------------
     // Sequencer
@@ -34,14 +35,15 @@ module arccap_reset_tb;
     always #(PERIOD / 2) clk = ~clk;
 
     // Comparator with a latched output. Its decisions are seeded, or else
-    // those of a fine search that ends at F = 62 before CALUP and 191 after,
-    // which a calibration accepts.
+    // those of a fine search that ends at F = 191 while CALUP is high and
+    // CALDN and B[0] are not low, and at 62 otherwise, which a calibration
+    // accepts.
     int decisions = SEED;
     bit searching = 1'b0;
 
     always @(posedge cmpclk)
         if (searching)
-            cmp <= #5 (f > (calup ? 8'd191 : 8'd62));
+            cmp <= #5 (f > ((calup && caldn && b[0]) ? 8'd191 : 8'd62));
         else
             cmp <= #5 $random(decisions);
 
@@ -178,7 +180,7 @@ module arccap_reset_tb;
         cal = 1'b1;
         @(negedge clk);
         cal = 1'b0;
-        repeat (8 * 24 + 6) @(posedge clk);
+        repeat (PAIRS * 24 + 6) @(posedge clk);
         searching = 1'b0;
         #(PERIOD / 4);
         rst_n = 1'b0;

@@ -19,12 +19,17 @@ module sequencer_tb;
     localparam int  DECISIONS   = 14;
     localparam int  RAMP_POINTS = 200;
 
-    localparam int  PAIRS              = 8;
+    localparam int  PAIRS              = 64;
     localparam int  PAIR_CYCLES        = 24;
     localparam int  CALIBRATION_CYCLES = PAIRS * PAIR_CYCLES + 20;
     localparam int  PAIR_DECISIONS     = 16;
     localparam int  SPAN_LOW           = 960;
     localparam int  SPAN_HIGH          = 1088;
+
+    // units stepped in turn, starting with CALUP
+    localparam int  CALUP_PAIR         = 0;
+    localparam int  CALDN_PAIR         = 1;
+    localparam int  B0_PAIR            = 2;
 
     // -------------------------------------------------------------------------
     // Converter
@@ -69,7 +74,7 @@ module sequencer_tb;
     bit    watching = 1'b0;
     int    origin   = 0;
     string rst_log, mil_log, exc_log, smp_log, half_log, cmpclk_log, done_log;
-    string calup_log, caldn_log;
+    string calup_log, caldn_log, b0_log, plate_log;
 
     function automatic int half_now();
         return int'($realtime / (PERIOD / 2));
@@ -90,6 +95,7 @@ module sequencer_tb;
     always @(done)             if (watching) done_log   = {done_log,   mark(done)};
     always @(converter.calup)  if (watching) calup_log  = {calup_log,  mark(converter.calup)};
     always @(converter.caldn)  if (watching) caldn_log  = {caldn_log,  mark(converter.caldn)};
+    always @(converter.b[0])   if (watching) b0_log     = {b0_log,     mark(converter.b[0])};
 
     // comparator pulses over the whole run, and any outside a conversion
     int pulses = 0;
@@ -147,6 +153,8 @@ module sequencer_tb;
         done_log      = "";
         calup_log     = "";
         caldn_log     = "";
+        b0_log        = "";
+        plate_log     = "";
         done_was_high = (done === 1'b1);
         rises_at_open = done_rises;
         origin        = half_now() + 1;
@@ -311,36 +319,54 @@ module sequencer_tb;
     // Calibration
     // -------------------------------------------------------------------------
 
-    // Residues held as SMP opens, and F as the bus shows it before CALUP rises
-    // (F1) and as RST closes with CALUP high (F2). F moves on falling edges
-    // only, so its value at the last rising edge is F1.
+    // Residues held as SMP opens, and F at the rising edges that end each
+    // half of a pair: F1 at pair cycle 12 and F2 at pair cycle 23, as RST
+    // closes. F moves on falling edges only, so these edges see it settled.
     bit         calibrating = 1'b0;
     real        helds [$];
     int         first_seen [$];
     int         second_seen [$];
-    logic [7:0] fine_at_rise = 8'd128;
     int         calibrations = 0;
-
-    always @(posedge clk)
-        fine_at_rise = converter.f;
 
     always @(negedge converter.smp)
         if (calibrating)
             #1 helds.push_back(converter.top_held);
 
-    always @(posedge converter.calup)
-        if (calibrating)
-            first_seen.push_back(fine_at_rise);
+    always @(posedge clk)
+        if (calibrating && half_now() - origin < 2 * PAIRS * PAIR_CYCLES) begin
+            if ((half_now() - origin) % (2 * PAIR_CYCLES) == 24)
+                first_seen.push_back(converter.f);
+            if ((half_now() - origin) % (2 * PAIR_CYCLES) == 46)
+                second_seen.push_back(converter.f);
+        end
 
-    always @(posedge converter.rst)
-        if (calibrating && converter.calup === 1'b1)
-            second_seen.push_back(converter.f);
+    // the coarse plates other than B[0] never move in a calibration
+    always @(converter.t or converter.b[2:1])
+        if (watching && calibrating)
+            plate_log = {plate_log, $sformatf(" %0d T %b B %b", half_now() - origin,
+                                              converter.t, converter.b)};
 
-    function automatic string pair_edges(input int from, input int to, input bit rising);
+    function automatic int unit_of(input int pair);
+        return pair % 3;
+    endfunction
+
+    // one edge pair in every pair of the given unit, or of every unit for -1
+    function automatic string pair_edges(input int from, input int to, input bit rising,
+                                         input int unit);
         string text = "";
         for (int pair = 0; pair < PAIRS; pair++)
-            text = {text, at(2 * PAIR_CYCLES * pair + from, rising),
-                    at(2 * PAIR_CYCLES * pair + to, !rising)};
+            if (unit < 0 || unit_of(pair) == unit)
+                text = {text, at(2 * PAIR_CYCLES * pair + from, rising),
+                        at(2 * PAIR_CYCLES * pair + to, !rising)};
+        return text;
+    endfunction
+
+    // CALUP rises after F1 in a CALUP pair and with HALF in the others
+    function automatic string calup_edges();
+        string text = "";
+        for (int pair = 0; pair < PAIRS; pair++)
+            text = {text, at(2 * PAIR_CYCLES * pair + ((unit_of(pair) == CALUP_PAIR) ? 25 : 3), 1),
+                    at(2 * PAIR_CYCLES * pair + 2 * PAIR_CYCLES - 1, 0)};
         return text;
     endfunction
 
@@ -370,7 +396,7 @@ module sequencer_tb;
     // falls idle, so a held START begins on the next one.
     task automatic watch_calibration(input string label, input bit expect_accept);
         logic [10:0] previous_span;
-        int          first, second, total;
+        int          first, second, total, eighths;
         bit          clipped, accept;
         string       clip_note, verdict;
 
@@ -386,14 +412,16 @@ module sequencer_tb;
         calibrating = 1'b0;
         calibrations++;
 
-        compare_edges(label, "RST",    rst_log,    pair_edges(2, 2 * PAIR_CYCLES - 2, 0));
-        compare_edges(label, "MIL",    mil_log,    pair_edges(3, 2 * PAIR_CYCLES - 1, 0));
-        compare_edges(label, "HALF",   half_log,   pair_edges(3, 2 * PAIR_CYCLES - 1, 0));
-        compare_edges(label, "CALUP",  calup_log,  pair_edges(25, 2 * PAIR_CYCLES - 1, 1));
+        compare_edges(label, "RST",    rst_log,    pair_edges(2, 2 * PAIR_CYCLES - 2, 0, -1));
+        compare_edges(label, "MIL",    mil_log,    pair_edges(3, 2 * PAIR_CYCLES - 1, 0, -1));
+        compare_edges(label, "HALF",   half_log,   pair_edges(3, 2 * PAIR_CYCLES - 1, 0, -1));
+        compare_edges(label, "CALUP",  calup_log,  calup_edges());
+        compare_edges(label, "CALDN",  caldn_log,  pair_edges(25, 2 * PAIR_CYCLES - 1, 0, CALDN_PAIR));
+        compare_edges(label, "B[0]",   b0_log,     pair_edges(25, 2 * PAIR_CYCLES - 1, 0, B0_PAIR));
+        compare_edges(label, "T and B[2:1]", plate_log, "");
         compare_edges(label, "SMP",    smp_log,    calibration_smp());
         compare_edges(label, "CMPCLK", cmpclk_log, calibration_pulses());
         compare_edges(label, "EXC",    exc_log,    "");
-        compare_edges(label, "CALDN",  caldn_log,  "");
         compare_edges(label, "DONE",   done_log,   "");
 
         expect_that(helds.size() == 2 * PAIRS && first_seen.size() == PAIRS && second_seen.size() == PAIRS,
@@ -402,6 +430,7 @@ module sequencer_tb;
         if (helds.size() != 2 * PAIRS || first_seen.size() != PAIRS || second_seen.size() != PAIRS)
             return;
 
+        // F2 - F1 for a rising unit, F1 - F2 for a falling one
         total   = 0;
         clipped = 1'b0;
         for (int pair = 0; pair < PAIRS; pair++) begin
@@ -410,10 +439,14 @@ module sequencer_tb;
             expect_that(first_seen[pair] == first && second_seen[pair] == second,
                         $sformatf("%s: pair %0d shows F1 %0d and F2 %0d, searches give %0d and %0d",
                                   label, pair, first_seen[pair], second_seen[pair], first, second));
-            total   += second - first;
+            if (unit_of(pair) == CALUP_PAIR)
+                total += second - first;
+            else
+                total += first - second;
             clipped |= first == 0 || first == 255 || second == 0 || second == 255;
         end
-        accept = !clipped && total >= SPAN_LOW && total <= SPAN_HIGH;
+        eighths = (total + 4) >>> 3;
+        accept  = !clipped && eighths >= SPAN_LOW && eighths <= SPAN_HIGH;
         $display("%s: pairs sum to %0d, SPAN %0d, CALERR %b", label, total, span, calerr);
 
         // Icarus loses a string that comes out of ?:, so these stay ifs
@@ -426,7 +459,7 @@ module sequencer_tb;
         expect_that(accept == expect_accept,
                     $sformatf("%s: the pairs sum to %0d%s, which the calibration must %s",
                               label, total, clip_note, verdict));
-        expect_that(span === (accept ? total : previous_span) && calerr === !accept,
+        expect_that(span === (accept ? eighths : previous_span) && calerr === !accept,
                     $sformatf("%s: SPAN %0d CALERR %b, pairs sum to %0d%s from SPAN %0d",
                               label, span, calerr, total, clip_note, previous_span));
         check_idle(label);
@@ -522,44 +555,62 @@ module sequencer_tb;
         convert(900.0, 1'b0, result);
     endtask
 
-    // CALUP scaled from its design charge, so that the calibration measures
-    // spans above and below 128 that the conversions then apply, half of them
-    // without the calibration noise, so that SPAN holds whole codes; then
-    // spans outside the window and clipped codes
+    // CALUP, CALDN and B[0] scaled from their design charges, so that the
+    // calibration measures spans above and below 128 that the conversions
+    // then apply, half of them without the calibration noise, so that SPAN
+    // holds whole codes; then units apart, spans outside the window and
+    // clipped codes. The conversions run on the design charges.
+    real design_calup, design_caldn, design_b0;
+
+    task automatic scale_units(input real up, input real down, input real lsb);
+        converter.calup_charge = design_calup * up;
+        converter.caldn_charge = design_caldn * down;
+        converter.b_charge[0]  = design_b0 * lsb;
+    endtask
+
     task automatic span_suite();
-        real design_unit, design_half;
+        real design_half;
         real accepted [] = '{0.955, 0.98, 1.025, 1.05};
         real rejected [] = '{0.92, 1.08, 1.7, -1.0};
         int  start_delays [] = '{30, PAIRS * PAIR_CYCLES + 10};
         int  result;
 
-        design_unit = converter.calup_charge;
+        design_calup = converter.calup_charge;
+        design_caldn = converter.caldn_charge;
+        design_b0    = converter.b_charge[0];
         foreach (accepted[n]) begin
-            converter.calup_charge      = design_unit * accepted[n];
+            scale_units(accepted[n], accepted[n], accepted[n]);
             converter.calibration_noise = n % 2;
-            calibrate($sformatf("calibration, CALUP x %.3f", accepted[n]), 1'b1);
+            calibrate($sformatf("calibration, units x %.3f", accepted[n]), 1'b1);
             expect_that(calerr === 1'b0 && (span > 11'd1024) == (accepted[n] > 1.0),
-                        $sformatf("CALUP x %.3f: SPAN %0d CALERR %b", accepted[n], span, calerr));
+                        $sformatf("units x %.3f: SPAN %0d CALERR %b", accepted[n], span, calerr));
+            scale_units(1.0, 1.0, 1.0);
             convert_span_values();
         end
 
+        // each unit apart, so that SPAN depends on every kind of pair
         converter.calibration_noise = 1;
+        scale_units(1.04, 0.99, 0.97);
+        calibrate("calibration, units x 1.040, 0.990 and 0.970", 1'b1);
+        scale_units(1.0, 1.0, 1.0);
+        convert_span_values();
+
         foreach (rejected[n]) begin
-            converter.calup_charge = design_unit * rejected[n];
-            calibrate($sformatf("calibration, CALUP x %.3f", rejected[n]), 1'b0);
+            scale_units(rejected[n], rejected[n], rejected[n]);
+            calibrate($sformatf("calibration, units x %.3f", rejected[n]), 1'b0);
             expect_that(calerr === 1'b1,
-                        $sformatf("CALUP x %.3f: CALERR %b, expected a rejection", rejected[n], calerr));
+                        $sformatf("units x %.3f: CALERR %b, expected a rejection", rejected[n], calerr));
+            scale_units(1.0, 1.0, 1.0);
             convert(250.0, 1'b0, result);
         end
 
-        // F1 clipped at 0 by a HALF unit of 1.05 Cu, with a sum of pairs
-        // that the window alone would take
-        converter.calup_charge = design_unit;
-        design_half            = converter.half_charge;
-        converter.half_charge  = design_half * 2.1;
-        calibrate("calibration, F1 clipped at 0", 1'b0);
+        // A HALF unit of 1.05 Cu clips F1 of the CALUP pairs and F2 of the
+        // others at 0, with a sum of pairs that the window alone would take
+        design_half           = converter.half_charge;
+        converter.half_charge = design_half * 2.1;
+        calibrate("calibration, codes clipped at 0", 1'b0);
         expect_that(calerr === 1'b1,
-                    $sformatf("F1 clipped at 0: CALERR %b, expected a rejection", calerr));
+                    $sformatf("codes clipped at 0: CALERR %b, expected a rejection", calerr));
         converter.half_charge = design_half;
 
         // a good calibration clears CALERR

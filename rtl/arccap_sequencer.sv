@@ -7,7 +7,7 @@
 module arccap_sequencer #(
     // extra settling cycles before coarse decisions 2 to 5
     parameter int SETTLE_CYCLES      = 0,
-    // measure the fine span once RST_N is released
+    // measure the fine span once RST_N is released, 1557 clock cycles
     parameter bit CALIBRATE_AT_RESET = 1'b1
 ) (
     input  logic        CLK,
@@ -53,7 +53,10 @@ module arccap_sequencer #(
     // -------------------------------------------------------------------------
 
     // Both halves of a pair follow one reset, so the op-amp noise frozen on
-    // SENSE when RST opens cancels in F2 - F1.
+    // SENSE when RST opens cancels in the difference of F1 and F2. The pairs
+    // step the three single coarse units that can move with EXC low, in turn:
+    // CALUP rises after F1, or CALUP rises with HALF and then CALDN or B[0]
+    // falls after F1.
     localparam int HALF_STEP   = 1;
     localparam int FIRST_OPEN  = HALF_STEP + 2;
     localparam int FIRST_FINE  = FIRST_OPEN + 1;
@@ -63,7 +66,7 @@ module arccap_sequencer #(
     localparam int SECOND_FINE = SECOND_OPEN + 1;
     localparam int SECOND_LAST = SECOND_FINE + 7;
     localparam int PAIR_LAST   = SECOND_LAST + 1;
-    localparam int PAIRS       = 8;
+    localparam int PAIRS       = 64;
     localparam int DIVIDE_LAST = 19;
 
     localparam int LONGEST = (FINE_LAST > PAIR_LAST) ? FINE_LAST : PAIR_LAST;
@@ -72,11 +75,14 @@ module arccap_sequencer #(
     localparam logic [7:0]  FINE_START = 8'd128;
     localparam logic [13:0] CODE_MAX   = 14'd8191;
 
-    // SPAN is S in eighths of a code, which is the sum of the eight pair
-    // differences. 128.0 makes CODE equal 128 D + F exactly. A calibration
-    // with F1 or F2 at 0 or 255, or with S outside 120 to 136 codes, keeps
-    // the old SPAN and raises CALERR, which holds until a calibration is
-    // accepted or RST_N falls.
+    // SPAN is S in eighths of a code, the sum of the 64 pair differences
+    // shifted down by 3 and rounded. 128.0 makes CODE equal 128 D + F
+    // exactly. With 64 pairs in turns of three, CALUP has 22 of them and
+    // CALDN and B[0] 21 each, so S weights CALUP by 22/64; an even weighting
+    // would need a count that is not a power of two, and a divider. A
+    // calibration with F1 or F2 at 0 or 255, or with S outside 120 to 136
+    // codes, keeps the old SPAN and raises CALERR, which holds until a
+    // calibration is accepted or RST_N falls.
     localparam logic [10:0] SPAN_UNITY = 11'd1024;
     localparam logic [11:0] SPAN_LOW   = 12'd960;
     localparam logic [11:0] SPAN_HIGH  = 12'd1088;
@@ -87,16 +93,17 @@ module arccap_sequencer #(
     localparam logic [19:0] RECIPROCAL_UNITY = 20'd524288;
     localparam logic [10:0] DIVIDEND_TOP     = 11'd512;
 
-    // spare unit, held high, since the calibration steps CALUP alone
-    assign CALDN = 1'b1;
-
     // -------------------------------------------------------------------------
     // Cycle decode
     // -------------------------------------------------------------------------
 
     typedef enum logic [1:0] {IDLE, CONVERT, CALIBRATE, DIVIDE} mode_t;
 
+    // unit stepped once F1 is resolved
+    typedef enum logic [1:0] {CALUP_UNIT, CALDN_UNIT, B0_UNIT} unit_t;
+
     mode_t            mode;
+    unit_t            unit;
     logic [WIDTH-1:0] cycle;
 
     // coarse bit resolved at the falling edge of this cycle, 6 for none
@@ -152,15 +159,19 @@ module arccap_sequencer #(
     // -------------------------------------------------------------------------
 
     logic [7:0]         first_fine;
-    logic signed [8:0]  difference;
-    logic signed [11:0] total, total_next;
+    logic signed [8:0]  rise, difference;
+    logic signed [14:0] total, total_next;
+    logic signed [11:0] eighths;
     logic               clipped, clipped_next;
-    logic [2:0]         pair;
+    logic [5:0]         pair;
     logic [10:0]        remainder;
     logic [11:0]        remainder_shifted;
 
-    assign difference   = $signed({1'b0, F}) - $signed({1'b0, first_fine});
-    assign total_next   = total + $signed({{3{difference[8]}}, difference});
+    // a falling unit gives F1 - F2
+    assign rise         = $signed({1'b0, F}) - $signed({1'b0, first_fine});
+    assign difference   = (unit == CALUP_UNIT) ? rise : -rise;
+    assign total_next   = total + $signed({{6{difference[8]}}, difference});
+    assign eighths      = 12'((total + 15'sd4) >>> 3);
     assign clipped_next = clipped || F == 8'd0 || F == 8'd255
                                   || first_fine == 8'd0 || first_fine == 8'd255;
 
@@ -192,6 +203,7 @@ module arccap_sequencer #(
             total             <= '0;
             clipped           <= 1'b0;
             pair              <= '0;
+            unit              <= CALUP_UNIT;
             remainder         <= '0;
             start_pending     <= 1'b0;
             calibrate_pending <= CALIBRATE_AT_RESET;
@@ -207,6 +219,7 @@ module arccap_sequencer #(
                         mode              <= CALIBRATE;
                         cycle             <= '0;
                         pair              <= '0;
+                        unit              <= CALUP_UNIT;
                         total             <= '0;
                         clipped           <= 1'b0;
                         start_pending     <= START;
@@ -245,10 +258,15 @@ module arccap_sequencer #(
                     if (cycle == PAIR_LAST) begin
                         cycle <= '0;
                         pair  <= pair + 1'b1;
+                        case (unit)
+                            CALUP_UNIT: unit <= CALDN_UNIT;
+                            CALDN_UNIT: unit <= B0_UNIT;
+                            default:    unit <= CALUP_UNIT;
+                        endcase
                         if (pair == PAIRS - 1) begin
-                            if (!clipped && total >= $signed(SPAN_LOW) && total <= $signed(SPAN_HIGH)) begin
+                            if (!clipped && eighths >= $signed(SPAN_LOW) && eighths <= $signed(SPAN_HIGH)) begin
                                 mode       <= DIVIDE;
-                                SPAN       <= total[10:0];
+                                SPAN       <= eighths[10:0];
                                 reciprocal <= '0;
                                 remainder  <= DIVIDEND_TOP;
                                 CALERR     <= 1'b0;
@@ -323,8 +341,13 @@ module arccap_sequencer #(
 
     logic [5:0] coarse_next;
     logic       enable;
+    logic       lsb_low;
 
     assign coarse_next = coarse_step(coarse, cycle, mode == CONVERT, CMP);
+
+    // B[0] of a B0 pair, low from the unit step to the end of the pair
+    assign lsb_low = mode == CALIBRATE && unit == B0_UNIT
+                     && cycle >= UNIT_STEP && cycle != PAIR_LAST;
 
     always_ff @(negedge CLK or negedge RST_N) begin
         if (!RST_N) begin
@@ -333,6 +356,7 @@ module arccap_sequencer #(
             SMP    <= 1'b0;
             HALF   <= 1'b1;
             CALUP  <= 1'b0;
+            CALDN  <= 1'b1;
             coarse <= '0;
             T      <= '1;
             B      <= '1;
@@ -342,7 +366,7 @@ module arccap_sequencer #(
             coarse <= coarse_next;
             for (int j = 0; j < 7; j++)
                 T[j] <= (coarse_next[5:3] <= j);
-            B      <= ~coarse_next[2:0];
+            B      <= ~coarse_next[2:0] & ~{2'b00, lsb_low};
             enable <= is_decision(mode, int'(cycle) + 1);
 
             case (mode)
@@ -367,25 +391,32 @@ module arccap_sequencer #(
                 end
 
                 // EXC, and with it OFS, stays low and D stays 0, so F1 and F2
-                // sit near 64 and 192 whatever the sensor
+                // sit near 64 and 192 (CALUP pair) or 192 and 64 (CALDN and
+                // B0 pairs) whatever the sensor
                 CALIBRATE: begin
                     if (cycle == HALF_STEP) begin
                         MIL  <= 1'b0;
                         SMP  <= 1'b1;
                         HALF <= 1'b0;
+                        if (unit != CALUP_UNIT)
+                            CALUP <= 1'b1;
                     end
 
                     if (cycle == FIRST_OPEN || cycle == SECOND_OPEN)
                         SMP <= 1'b0;
 
                     if (cycle == UNIT_STEP) begin
-                        SMP   <= 1'b1;
-                        CALUP <= 1'b1;
-                        F     <= FINE_START;
+                        SMP <= 1'b1;
+                        F   <= FINE_START;
+                        if (unit == CALUP_UNIT)
+                            CALUP <= 1'b1;
+                        if (unit == CALDN_UNIT)
+                            CALDN <= 1'b0;
                     end else if (cycle == PAIR_LAST) begin
                         MIL   <= 1'b1;
                         HALF  <= 1'b1;
                         CALUP <= 1'b0;
+                        CALDN <= 1'b1;
                         F     <= FINE_START;
                     end else
                         F <= fine_step(F, fine_bit(mode, int'(cycle)), CMP);
@@ -397,6 +428,7 @@ module arccap_sequencer #(
                     SMP   <= 1'b0;
                     HALF  <= 1'b1;
                     CALUP <= 1'b0;
+                    CALDN <= 1'b1;
                     F     <= FINE_START;
                 end
             endcase

@@ -50,7 +50,7 @@ def bench_text(failures, listed=None, checks=100):
 
 # ---------------------------------------------------------------- clean RTL
 
-@pytest.mark.parametrize("suite, conversions, calibrations", [("design", 118, 14), ("skewed", 200, 1)])
+@pytest.mark.parametrize("suite, conversions, calibrations", [("design", 130, 15), ("skewed", 200, 1)])
 @pytest.mark.parametrize("settle_cycles", [0, 1])
 def test_bench_passes(tmp_path, settle_cycles, suite, conversions, calibrations):
     image = sequencer_bench.compile_bench(ROOT, tmp_path, settle_cycles)
@@ -69,7 +69,7 @@ def test_design_suite_spans_both_sides_of_128(tmp_path):
     assert min(spans) < 1000 and max(spans) > 1060
     assert any(span % 8 for span in spans) and any(span % 8 == 0 and span != 1024 for span in spans)
     assert len(rejected) == 5
-    assert "calibration, F1 clipped at 0: pairs sum to 964, SPAN 1073, CALERR 1" in output
+    assert "calibration, codes clipped at 0: pairs sum to 7742, SPAN 1024, CALERR 1" in output
 
 
 def test_command_prints_sum(tmp_path):
@@ -210,19 +210,31 @@ SCHEDULE_BUGS = {
         "                        cycle <= '0;\n"
         "                    end else if (cycle == FINE_LAST) begin",
         "333.300 fF"),
-    "pair difference taken F1 - F2": (
-        "assign difference   = $signed({1'b0, F}) - $signed({1'b0, first_fine});",
-        "assign difference   = $signed({1'b0, first_fine}) - $signed({1'b0, F});",
-        "calibration after reset: SPAN 1024 CALERR 1, pairs sum to 1024 from SPAN 1024"),
+    "every pair difference taken F2 - F1": (
+        "assign difference   = (unit == CALUP_UNIT) ? rise : -rise;",
+        "assign difference   = rise;",
+        "calibration after reset: SPAN 1024 CALERR 1, pairs sum to 8190 from SPAN 1024"),
+    "CALDN pair difference taken F2 - F1": (
+        "assign difference   = (unit == CALUP_UNIT) ? rise : -rise;",
+        "assign difference   = (unit != B0_UNIT) ? rise : -rise;",
+        "calibration after reset: SPAN 1024 CALERR 1, pairs sum to 8190 from SPAN 1024"),
+    "B[0] stepped in the CALDN pairs": (
+        "assign lsb_low = mode == CALIBRATE && unit == B0_UNIT",
+        "assign lsb_low = mode == CALIBRATE && unit == CALDN_UNIT",
+        "B[0] edges"),
+    "one pair short": (
+        "localparam int PAIRS       = 64;",
+        "localparam int PAIRS       = 63;",
+        "calibration after reset: 126 held residues"),
     "clipped codes not rejected": (
         "    assign clipped_next = clipped || F == 8'd0 || F == 8'd255\n"
         "                                  || first_fine == 8'd0 || first_fine == 8'd255;",
         "    assign clipped_next = 1'b0;",
-        "calibration, F1 clipped at 0: SPAN 964 CALERR 0, pairs sum to 964 with a clipped code"),
-    "SPAN off the sum of the pairs": (
-        "SPAN       <= total[10:0];",
-        "SPAN       <= total[10:0] - 11'(difference);",
-        "calibration after reset: SPAN"),
+        "calibration, codes clipped at 0: SPAN 968 CALERR 0, pairs sum to 7742 with a clipped code"),
+    "SPAN truncated from the sum of the pairs": (
+        "SPAN       <= eighths[10:0];",
+        "SPAN       <= 11'(total >>> 3);",
+        "calibration after reset: SPAN 1023 CALERR 0, pairs sum to 8190"),
     "START lost in the pairs": (
         "                CALIBRATE: begin\n"
         "                    if (START)\n"
@@ -237,11 +249,20 @@ SCHEDULE_BUGS = {
         "213.875 fF"),
     "CALUP left high after the pair": (
         "                        CALUP <= 1'b0;\n"
+        "                        CALDN <= 1'b1;\n"
         "                        F     <= FINE_START;\n"
         "                    end else",
+        "                        CALDN <= 1'b1;\n"
         "                        F     <= FINE_START;\n"
         "                    end else",
         "CALUP edges"),
+    "CALDN left low after the pair": (
+        "                        CALDN <= 1'b1;\n"
+        "                        F     <= FINE_START;\n"
+        "                    end else",
+        "                        F     <= FINE_START;\n"
+        "                    end else",
+        "CALDN edges"),
     "span applied with the wrong sign": (
         "assign fine_offset = {~F[7], F[6:0]};",
         "assign fine_offset = {F[7], ~F[6:0]};",
