@@ -28,18 +28,34 @@ module model_ramp #(
     // -------------------------------------------------------------------------
 
     // F changes on falling edges only, so the value at the rising edge before
-    // CALUP rises is F1, and F still holds F2 when RST closes with CALUP high
+    // the unit steps is F1, and F still holds F2 when RST closes. The unit of
+    // a pair steps after a rising edge that saw HALF low: CALUP rises, or
+    // CALDN or B[0] falls. CALUP also rises with HALF in CALDN and B0 pairs.
     logic [7:0] fine_at_rise = 8'd128, first_fine = 8'd128;
+    logic       half_at_rise = 1'b1;
+    string      unit = "";
 
-    always @(posedge clk)
+    always @(posedge clk) begin
         fine_at_rise = converter.f;
+        half_at_rise = converter.half;
+    end
 
-    always @(posedge converter.calup)
-        first_fine = fine_at_rise;
+    task automatic unit_step(input string name);
+        if (half_at_rise === 1'b0 && converter.exc === 1'b0) begin
+            unit       = name;
+            first_fine = fine_at_rise;
+        end
+    endtask
+
+    always @(posedge converter.calup) unit_step("calup");
+    always @(negedge converter.caldn) unit_step("caldn");
+    always @(negedge converter.b[0])  unit_step("b0");
 
     always @(posedge converter.rst)
-        if (converter.calup === 1'b1)
-            $display("model_ramp_pair = %0d %0d", first_fine, converter.f);
+        if (unit != "") begin
+            $display("model_ramp_pair = %s %0d %0d", unit, first_fine, converter.f);
+            unit = "";
+        end
 
     // -------------------------------------------------------------------------
     // Sensor list in, codes out

@@ -32,7 +32,8 @@ SOURCES = [ROOT / "rtl" / "arccap_sequencer.sv",
 CALIBRATION_REPEATS = 16
 RAMP_POINTS = 2001
 RAMP_STEP_FF = 0.25
-PAIRS = 8
+PAIRS = 64
+UNITS = ("calup", "caldn", "b0")
 SPAN_EIGHTHS = 8
 DESIGN_SPAN = 128.0
 
@@ -99,18 +100,18 @@ def seed():
 # ---------------------------------------------------------------- calibration
 
 def read_calibration(text):
-    """Pairs, SPAN and the rejection flag that a ramp run printed."""
+    """Pairs as (unit, F1, F2), SPAN and the rejection flag that a ramp run printed."""
     pairs = []
     for line in text.splitlines():
         if not line.startswith("model_ramp_pair ="):
             continue
-        match = re.fullmatch(r"model_ramp_pair = (\d+) (\d+)", line.strip())
-        if not match:
+        match = re.fullmatch(r"model_ramp_pair = (\w+) (\d+) (\d+)", line.strip())
+        if not match or match.group(1) not in UNITS:
             raise ModelError(f"unparsed calibration pair: {line}")
-        first, second = int(match.group(1)), int(match.group(2))
+        first, second = int(match.group(2)), int(match.group(3))
         if not (0 <= first <= 255 and 0 <= second <= 255):
             raise ModelError(f"fine code out of range in {line}")
-        pairs.append((first, second))
+        pairs.append((match.group(1), first, second))
     values = {}
     for name in ("span", "calibration_error"):
         found = re.findall(rf"^model_ramp_{name} = (\S*)$", text, flags=re.MULTILINE)
@@ -120,16 +121,25 @@ def read_calibration(text):
     return pairs, values["span"], values["calibration_error"]
 
 
+def difference(unit, first, second):
+    """Codes that one unit moves F by: F2 - F1 for CALUP, F1 - F2 for a falling unit."""
+    return second - first if unit == "calup" else first - second
+
+
 def measured_span(text):
     """S in codes per unit from SPAN, checked against the pairs that gave it."""
     pairs, span, rejected = read_calibration(text)
     if len(pairs) != PAIRS:
         raise ModelError(f"the calibration ran {len(pairs)} pairs, not {PAIRS}")
+    order = [unit for unit, _, _ in pairs]
+    if order != [UNITS[index % len(UNITS)] for index in range(PAIRS)]:
+        raise ModelError(f"the pairs did not step {', '.join(UNITS)} in turn")
     if rejected:
         raise ModelError(f"the calibration was rejected, pairs {pairs}")
-    total = sum(second - first for first, second in pairs)
-    if span != total:
-        raise ModelError(f"SPAN {span} is not the sum {total} of the pair differences {pairs}")
+    total = sum(difference(*pair) for pair in pairs)
+    if span != (total + SPAN_EIGHTHS // 2) // SPAN_EIGHTHS:
+        raise ModelError(f"SPAN {span} is not the rounded sum {total} / {SPAN_EIGHTHS} "
+                         f"of the pair differences")
     return span / SPAN_EIGHTHS
 
 
@@ -141,15 +151,44 @@ def span_error(span_codes_per_cu, measured):
     return calibrated, abs(calibrated - DESIGN_SPAN)
 
 
+def unit_span_error(parameters):
+    """Calibrated span less 128 that the three units alone leave, with no noise
+    and no quantisation: the pairs weight them 22, 21 and 21 against the mean
+    thermometer unit."""
+    try:
+        unit = abs(sum(parameters[f"t{j}_charge_fc"] for j in range(7))) / 56.0
+        steps = {"calup": parameters["calup_charge_fc"], "caldn": -parameters["caldn_charge_fc"],
+                 "b0": -parameters["b0_charge_fc"]}
+    except KeyError as error:
+        raise ModelError(f"no parameter {error.args[0]}")
+    weights = {name: sum(1 for index in range(PAIRS) if UNITS[index % len(UNITS)] == name)
+               for name in UNITS}
+    weighted = sum(weights[name] * steps[name] for name in UNITS) / PAIRS
+    if unit <= 0.0 or weighted <= 0.0:
+        raise ModelError("the coarse and calibration units must move SENSE the designed way")
+    return DESIGN_SPAN * unit / weighted - DESIGN_SPAN
+
+
 def pair_spread(text):
-    """rms spread of F1 and of F2 - F1 over the pairs, in codes."""
+    """rms spread of F1 and of the pair difference about the mean of each unit,
+    pooled over the units, and the mean difference of each unit, in codes."""
     pairs, _, _ = read_calibration(text)
-    if len(pairs) < 2:
-        raise ModelError("fewer than two calibration pairs to spread")
-    def rms(values):
-        mean = sum(values) / len(values)
-        return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    return rms([first for first, _ in pairs]), rms([second - first for first, second in pairs])
+    groups = {name: [(first, difference(name, first, second))
+                     for unit, first, second in pairs if unit == name] for name in UNITS}
+    if any(len(group) < 2 for group in groups.values()):
+        raise ModelError("fewer than two calibration pairs of a unit to spread")
+
+    def pooled(index):
+        squares = degrees = 0
+        for group in groups.values():
+            values = [entry[index] for entry in group]
+            mean = sum(values) / len(values)
+            squares += sum((value - mean) ** 2 for value in values)
+            degrees += len(values) - 1
+        return math.sqrt(squares / degrees)
+
+    means = {name: sum(entry[1] for entry in group) / len(group) for name, group in groups.items()}
+    return pooled(0), pooled(1), means
 
 
 def run_log(codes_path):
@@ -180,7 +219,7 @@ def ramp_figures(folder, parameters):
     if measured_span(run_log(folder / "ramp_quiet.codes")) != measured:
         raise ModelError("the runs with and without noise calibrated to different spans")
     measured_silent = measured_span(run_log(folder / "span_quiet.codes"))
-    first_rms, pair_rms = pair_spread(run_log(folder / "ramp_noise.codes"))
+    first_rms, pair_rms, unit_means = pair_spread(run_log(folder / "ramp_noise.codes"))
 
     uncalibrated = model_figures.span_codes_per_cu(parameters)
     calibrated, error = span_error(uncalibrated, measured)
@@ -197,8 +236,10 @@ def ramp_figures(folder, parameters):
         "span_calibrated_codes": calibrated,
         "span_error_codes": error,
         "span_error_noise_off_codes": error_silent,
+        "span_unit_error_codes": unit_span_error(parameters),
         "calibration_first_rms_codes": first_rms,
         "calibration_pair_rms_codes": pair_rms,
+        **{f"calibration_{name}_codes": value for name, value in unit_means.items()},
         "noise_ff_rms": math.hypot(parameters["noise_reset_ff_rms"], parameters["noise_sample_ff_rms"]),
     }
 

@@ -47,7 +47,7 @@ def test_uncalibrated_run_is_taken():
 
 
 @pytest.mark.parametrize("text", [
-    "model_ramp_pair = 60 188\n" + UNCALIBRATED,
+    "model_ramp_pair = calup 60 188\n" + UNCALIBRATED,
     UNCALIBRATED.replace("1024", "1025"),
     UNCALIBRATED.replace("model_ramp_span = 1024\n", ""),
 ])

@@ -141,26 +141,56 @@ def test_calibrated_model_codes_of_design_values(tmp_path):
     assert not over.any()
 
 
-def test_calibration_tracks_the_unit(tmp_path):
-    # CALUP of 1.05 units reads a span 5 % above the design span
-    scaled = tmp_path / "scaled.parameters"
-    scaled.write_text(DESIGN.read_text().replace("calup_charge_fc      18.225",
-                                                 f"calup_charge_fc      {18.225 * 1.05:.4f}"))
-    run_model(tmp_path, scaled, [250.0], calibrate=True, calibration_noise=True)
+def scaled_units(tmp_path, calup=1.0, caldn=1.0, b0=1.0):
+    """Design parameters with the three calibration units scaled."""
+    text = DESIGN.read_text()
+    for name, design, scale in (("calup_charge_fc", "18.225", calup),
+                                ("caldn_charge_fc", "-18.225", caldn),
+                                ("b0_charge_fc", "-18.225", b0)):
+        line = f"{name:<20} {design}"
+        assert text.count(line) == 1
+        text = text.replace(line, f"{name:<20} {float(design) * scale:.5f}")
+    path = tmp_path / "scaled.parameters"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("calup, caldn, b0, span", [
+    (1.05, 1.05, 1.05, 128 * 1.05),
+    (1.0, 1.0, 1.1, 128 * (1 + 0.1 * 21 / 64)),
+    (1.0, 1.1, 1.0, 128 * (1 + 0.1 * 21 / 64)),
+    (1.1, 1.0, 1.0, 128 * (1 + 0.1 * 22 / 64)),
+])
+def test_calibration_tracks_each_unit(tmp_path, calup, caldn, b0, span):
+    # every unit counts by its share of the 64 pairs, B[0] too
+    parameters = scaled_units(tmp_path, calup, caldn, b0)
+    run_model(tmp_path, parameters, [250.0], calibrate=True, calibration_noise=True)
     measured = model_bench.measured_span(model_bench.run_log(tmp_path / "list.codes"))
-    assert measured == pytest.approx(128 * 1.05, abs=0.5)
+    assert measured == pytest.approx(span, abs=0.3)
+
+
+def spread_by_unit(pairs):
+    """F1 and pair differences less the mean of their unit."""
+    firsts, differences = [], []
+    for name in model_bench.UNITS:
+        group = [(first, model_bench.difference(unit, first, second))
+                 for unit, first, second in pairs if unit == name]
+        firsts += list(np.array([first for first, _ in group]) - np.mean([first for first, _ in group]))
+        differences += list(np.array([step for _, step in group]) - np.mean([step for _, step in group]))
+    return firsts, differences
 
 
 def test_shared_reset_cancels_the_frozen_noise(tmp_path):
-    # F1 carries the noise frozen at reset, which F2 - F1 loses
+    # F1 carries the noise frozen at reset, which the pair difference loses
     firsts, differences = [], []
-    for seed in range(1, 7):
+    for seed in range(1, 3):
         run_model(tmp_path, DESIGN, [250.0], calibrate=True, noise=True, seed=seed)
         pairs, _, _ = model_bench.read_calibration(model_bench.run_log(tmp_path / "list.codes"))
-        firsts += [first for first, _ in pairs]
-        differences += [second - first for first, second in pairs]
-    assert len(firsts) == 48
-    first_rms, pair_rms = np.std(firsts, ddof=1), np.std(differences, ddof=1)
+        seed_firsts, seed_differences = spread_by_unit(pairs)
+        firsts += seed_firsts
+        differences += seed_differences
+    assert len(firsts) == 128
+    first_rms, pair_rms = np.std(firsts, ddof=6), np.std(differences, ddof=6)
     assert 0.9 < first_rms < 1.8
     assert pair_rms < 0.6 * first_rms
 
@@ -173,17 +203,16 @@ def test_noise_runs_of_one_seed_calibrate_alike(tmp_path):
                   calibration_noise=calibration_noise, seed=5)
         logs.append(model_bench.read_calibration(model_bench.run_log(tmp_path / "list.codes")))
     assert logs[0] == logs[1]
-    assert len({second - first for first, second in logs[0][0]}) > 1
+    assert len({model_bench.difference(*pair) for pair in logs[0][0]}) > 1
 
 
-def test_noiseless_calibration_repeats_one_pair(tmp_path):
-    # without noise every pair resolves alike, so S is a whole number of codes
+def test_noiseless_calibration_repeats_one_pair_a_unit(tmp_path):
+    # without noise every pair of a unit resolves alike
     run_model(tmp_path, DESIGN, [250.0], calibrate=True)
     text = model_bench.run_log(tmp_path / "list.codes")
     pairs, _, _ = model_bench.read_calibration(text)
-    assert len(set(pairs)) == 1
-    measured = model_bench.measured_span(text)
-    assert measured == int(measured) and abs(measured - 128) <= 1
+    assert sorted(unit for unit, _, _ in set(pairs)) == sorted(model_bench.UNITS)
+    assert abs(model_bench.measured_span(text) - 128) <= 1
 
 
 def test_model_raises_over_out_of_range(tmp_path):
@@ -225,18 +254,29 @@ def test_noise_moves_codes_and_is_seeded(tmp_path):
 # ---------------------------------------------------------------- calibration readers
 
 def calibration_log(pairs, span=None, rejected=0):
-    span = sum(second - first for first, second in pairs) if span is None else span
-    return ("".join(f"model_ramp_pair = {first} {second}\n" for first, second in pairs)
+    if span is None:
+        span = (sum(model_bench.difference(*pair) for pair in pairs) + 4) // 8
+    return ("".join(f"model_ramp_pair = {unit} {first} {second}\n" for unit, first, second in pairs)
             + f"model_ramp_span = {span}\nmodel_ramp_calibration_error = {rejected}\n"
             + "model_ramp_conversions = 3\n")
 
 
-EIGHT_PAIRS = [(60, 188), (61, 189), (59, 188), (60, 187), (62, 190), (60, 189), (61, 188), (60, 189)]
+# CALUP pairs step 129 codes, CALDN 129 and B[0] 127 (F1 - F2 for the falling
+# units): 22 x 129 + 21 x 129 + 21 x 127 = 8214, which is 1026.75 eighths
+# and rounds to SPAN 1027
+KNOWN_STEPS = {"calup": (60, 189), "caldn": (190, 61), "b0": (191, 64)}
+KNOWN_PAIRS = [(unit, *KNOWN_STEPS[unit]) for unit in
+               (model_bench.UNITS[index % 3] for index in range(64))]
 
 
-def test_measured_span_is_the_mean_difference():
-    # the eight differences add up to 1025 eighths, 128.125 codes
-    assert model_bench.measured_span(calibration_log(EIGHT_PAIRS)) == pytest.approx(128.125)
+def test_measured_span_is_the_rounded_mean_difference():
+    assert model_bench.measured_span(calibration_log(KNOWN_PAIRS)) == pytest.approx(1027 / 8)
+
+
+def test_falling_units_count_f1_less_f2():
+    assert model_bench.difference("calup", 60, 189) == 129
+    assert model_bench.difference("caldn", 190, 61) == 129
+    assert model_bench.difference("b0", 191, 64) == 127
 
 
 def test_span_error_of_known_spans():
@@ -251,21 +291,45 @@ def test_span_error_of_known_spans():
 
 
 def test_pair_spread_of_known_pairs():
-    pairs = [(50, 178), (52, 180), (54, 183), (56, 183)]
-    first_rms, pair_rms = model_bench.pair_spread(calibration_log(pairs))
-    assert first_rms == pytest.approx(np.std([50, 52, 54, 56], ddof=1))
-    assert pair_rms == pytest.approx(np.std([128, 128, 129, 127], ddof=1))
+    # two pairs of each unit; spreads are taken about each unit's own mean
+    pairs = [("calup", 50, 178), ("caldn", 190, 62), ("b0", 193, 66),
+             ("calup", 54, 183), ("caldn", 194, 64), ("b0", 193, 64)]
+    first_rms, pair_rms, means = model_bench.pair_spread(calibration_log(pairs))
+    assert first_rms == pytest.approx(math.sqrt((8 + 8 + 0) / 3))
+    assert pair_rms == pytest.approx(math.sqrt((0.5 + 2 + 2) / 3))
+    assert means == pytest.approx({"calup": 128.5, "caldn": 129.0, "b0": 128.0})
+
+
+def test_unit_span_error_of_known_units(tmp_path):
+    # design units leave none; CALUP 5 % large weighs 22/64, B[0] 21/64
+    assert model_bench.unit_span_error(read_parameters(DESIGN)) == pytest.approx(0.0, abs=1e-9)
+    calup = model_bench.unit_span_error(read_parameters(scaled_units(tmp_path, calup=1.05)))
+    b0 = model_bench.unit_span_error(read_parameters(scaled_units(tmp_path, b0=1.05)))
+    small = model_bench.unit_span_error(read_parameters(scaled_units(tmp_path, caldn=0.95)))
+    assert calup == pytest.approx(128 / (1 + 0.05 * 22 / 64) - 128)
+    assert b0 == pytest.approx(128 / (1 + 0.05 * 21 / 64) - 128)
+    assert small == pytest.approx(128 / (1 - 0.05 * 21 / 64) - 128)
+    assert small > 0.0 > b0 > calup
+
+
+def test_unit_span_error_needs_every_unit():
+    parameters = read_parameters(DESIGN)
+    del parameters["b0_charge_fc"]
+    with pytest.raises(model_bench.ModelError, match="b0_charge_fc"):
+        model_bench.unit_span_error(parameters)
 
 
 @pytest.mark.parametrize("text, words", [
-    (calibration_log(EIGHT_PAIRS, span=1024), "not the sum"),
-    (calibration_log(EIGHT_PAIRS, rejected=1), "rejected"),
-    (calibration_log(EIGHT_PAIRS[:7]), "7 pairs"),
-    (calibration_log(EIGHT_PAIRS).replace("model_ramp_span = 1025\n", ""), "model_ramp_span"),
-    (calibration_log(EIGHT_PAIRS).replace("= 1025", "= 10x5"), "model_ramp_span"),
-    (calibration_log(EIGHT_PAIRS) + "model_ramp_span = 1025\n", "model_ramp_span"),
-    (calibration_log(EIGHT_PAIRS).replace("= 60 188", "= 60 two"), "unparsed"),
-    (calibration_log(EIGHT_PAIRS).replace("= 60 188", "= 60 288"), "out of range"),
+    (calibration_log(KNOWN_PAIRS, span=1026), "not the rounded sum"),
+    (calibration_log(KNOWN_PAIRS, rejected=1), "rejected"),
+    (calibration_log(KNOWN_PAIRS[:63]), "63 pairs"),
+    (calibration_log(KNOWN_PAIRS[1:] + KNOWN_PAIRS[:1]), "in turn"),
+    (calibration_log(KNOWN_PAIRS).replace("model_ramp_span = 1027\n", ""), "model_ramp_span"),
+    (calibration_log(KNOWN_PAIRS).replace("= 1027", "= 10x7"), "model_ramp_span"),
+    (calibration_log(KNOWN_PAIRS) + "model_ramp_span = 1027\n", "model_ramp_span"),
+    (calibration_log(KNOWN_PAIRS).replace("= calup 60 189", "= calup 60 two", 1), "unparsed"),
+    (calibration_log(KNOWN_PAIRS).replace("= b0 191 64", "= b1 191 64", 1), "unparsed"),
+    (calibration_log(KNOWN_PAIRS).replace("= calup 60 189", "= calup 60 289", 1), "out of range"),
     ("", "model_ramp_span"),
 ])
 def test_bad_calibration_log_fails(text, words):
