@@ -397,12 +397,20 @@ amplifier, 12 samples at each corner.
      - S is read on the one CALUP unit, whose mismatch against the mean
        coarse unit alone moves it by up to 0.41 codes (0.2 codes rms), and
        eight pairs leave 0.25 codes rms of sample noise and quantisation.
-     - None yet. On the same block runs 16, 32 and 64 pairs gave 0.759,
-       0.632 and 0.506 codes at fast, so the unit's own mismatch must be
-       averaged over several units. The row stays unmet.
+       On the same block runs 16, 32 and 64 CALUP pairs gave 0.759, 0.632
+       and 0.506 codes at fast, so more pairs alone cannot meet the row.
+     - The pairs step the three single coarse units that can move with EXC
+       low (CALUP, CALDN and B[0]) in turn, 64 pairs in all. The model bench
+       (``signoff sim signoff/arccap.toml model`` at each corner) then gives
+       0.324, 0.323 and 0.292 codes (tt, slow, fast, worst of 12 samples,
+       sample 5 at each corner). The units alone leave 0.10 codes
+       rms (0.22 codes at most), and the noise of the pairs 0.05 to 0.1
+       codes rms.
    * - Without noise the calibration read S to a whole code, and the span
-       error reached 1.03 codes.
-     - Every pair resolved alike, so nothing dithered the fine search.
+       error reached 1.03 codes (0.82 codes with the 64 pairs of three
+       units).
+     - Every pair of a unit resolved alike, so nothing dithered the fine
+       search.
      - The calibration is judged with the model's noise on, as the chip
        always has it. The model draws its noise at the same points whether
        it applies it or not, so the ramp without noise calibrates from the
@@ -414,9 +422,9 @@ amplifier, 12 samples at each corner.
      - The testbench calibrates with the model's calibration noise on.
    * - The conversion after a calibration started a cycle late in the
        testbench, and the next CAL was lost.
-     - The testbench waited 212 rising edges, while the sequencer returns
-       idle on the 213th after CAL (192 for the pairs, 20 for the division,
-       then the edge that ends it).
+     - The testbench waited for the pairs and the 20 cycles of the
+       division, while the sequencer returns idle one rising edge later,
+       on the edge that ends the division.
      - The testbench waits for that edge.
    * - A planted edit that drops a START arriving in the pairs was not
        caught.
@@ -428,3 +436,7 @@ amplifier, 12 samples at each corner.
        function, and it loses a string that comes out of ``?:``.
      - Renamed, two functions for the code bounds, and ``if`` for the
        message strings.
+   * - The sequencer with three kinds of pair did not compile in Icarus.
+     - The next unit was assigned from a ``?:`` of enum constants, which
+       Icarus takes as a plain vector that needs a cast.
+     - A ``case`` on the unit.

@@ -7,7 +7,7 @@
 module arccap_sequencer #(
     // extra settling cycles before coarse decisions 2 to 5
     parameter int SETTLE_CYCLES      = 0,
-    // measure the fine span once RST_N is released, 1557 clock cycles
+    // measure the fine span once RST_N is released (1557 cycles, 1.56 ms at 1 MHz)
     parameter bit CALIBRATE_AT_RESET = 1'b1
 ) (
     input  logic        CLK,
