@@ -4,22 +4,58 @@
 
 `timescale 1ns/1ps
 
-module model_ramp;
+module model_ramp #(
+    parameter bit CALIBRATE_AT_RESET = 1'b1
+);
 
     localparam real PERIOD = 1000.0;
 
     logic        clk = 1'b0, rst_n = 1'b0, start = 1'b0;
     logic [12:0] code;
-    logic [7:0]  span;
-    logic        done, over;
+    logic [10:0] span;
+    logic        calerr, done, over;
     real         sensor = 0.0;
 
-    arccap_model converter (
+    arccap_model #(.CALIBRATE_AT_RESET(CALIBRATE_AT_RESET)) converter (
         .CLK(clk), .RST_N(rst_n), .START(start), .CAL(1'b0), .SENSOR_FF(sensor),
-        .CODE(code), .SPAN(span), .DONE(done), .OVER(over)
+        .CODE(code), .SPAN(span), .CALERR(calerr), .DONE(done), .OVER(over)
     );
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // -------------------------------------------------------------------------
+    // Calibration pairs
+    // -------------------------------------------------------------------------
+
+    // F changes on falling edges only, so the value at the rising edge before
+    // the unit steps is F1, and F still holds F2 when RST closes. The unit of
+    // a pair steps after a rising edge that saw HALF low: CALUP rises, or
+    // CALDN or B[0] falls. CALUP also rises with HALF in CALDN and B0 pairs.
+    logic [7:0] fine_at_rise = 8'd128, first_fine = 8'd128;
+    logic       half_at_rise = 1'b1;
+    string      unit = "";
+
+    always @(posedge clk) begin
+        fine_at_rise = converter.f;
+        half_at_rise = converter.half;
+    end
+
+    task automatic unit_step(input string name);
+        if (half_at_rise === 1'b0 && converter.exc === 1'b0) begin
+            unit       = name;
+            first_fine = fine_at_rise;
+        end
+    endtask
+
+    always @(posedge converter.calup) unit_step("calup");
+    always @(negedge converter.caldn) unit_step("caldn");
+    always @(negedge converter.b[0])  unit_step("b0");
+
+    always @(posedge converter.rst)
+        if (unit != "") begin
+            $display("model_ramp_pair = %s %0d %0d", unit, first_fine, converter.f);
+            unit = "";
+        end
 
     // -------------------------------------------------------------------------
     // Sensor list in, codes out
@@ -53,7 +89,8 @@ module model_ramp;
             if (fields != 1)
                 $fatal(1, "model_ramp: unparsed sensor line '%s'", line);
 
-            // START is taken on a rising edge while the sequencer is idle
+            // START is taken on a rising edge while the sequencer is idle, and
+            // one that arrives during the calibration after reset waits for it
             @(negedge clk);
             sensor = value;
             start  = 1'b1;
@@ -66,6 +103,8 @@ module model_ramp;
 
         $fclose(sensors_file);
         $fclose(codes_file);
+        $display("model_ramp_span = %0d", span);
+        $display("model_ramp_calibration_error = %0d", calerr);
         $display("model_ramp_conversions = %0d", count);
         $finish;
     end

@@ -419,3 +419,67 @@ amplifier unless the schematic is named.
      - The main command writes the kit's settings into build/typical/spice
        and points ``SPICE_USERINIT_DIR`` there. The codes at tt (195, 3187
        and 6187 for 0, 250 and 500 fF, schematic) did not move.
+
+9. Sequencer calibration and model
+==================================
+
+The fine-gain calibration in the sequencer, its benches and the model that
+carries it failed as follows. Model figures are from the block runs of the
+schematic bridge, fine CDAC, comparator and bias with the extracted residue
+amplifier, 12 samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The fine span after calibration missed 0.5 codes at slow (0.530) and
+       fast (0.759), with 0.495 at tt.
+     - S is read on the one CALUP unit, whose mismatch against the mean
+       coarse unit alone moves it by up to 0.41 codes (0.2 codes rms), and
+       eight pairs leave 0.25 codes rms of sample noise and quantisation.
+       On the same block runs 16, 32 and 64 CALUP pairs gave 0.759, 0.632
+       and 0.506 codes at fast, so more pairs alone cannot meet the row.
+     - The pairs step the three single coarse units that can move with EXC
+       low (CALUP, CALDN and B[0]) in turn, 64 pairs in all. The model bench
+       (``signoff sim signoff/arccap.toml model`` at each corner) then gives
+       0.324, 0.323 and 0.292 codes (tt, slow, fast, worst of 12 samples,
+       sample 5 at each corner). The units alone leave 0.10 codes
+       rms (0.22 codes at most), and the noise of the pairs 0.05 to 0.1
+       codes rms.
+   * - Without noise the calibration read S to a whole code, and the span
+       error reached 1.03 codes (0.82 codes with the 64 pairs of three
+       units).
+     - Every pair of a unit resolved alike, so nothing dithered the fine
+       search.
+     - The calibration is judged with the model's noise on, as the chip
+       always has it. The model draws its noise at the same points whether
+       it applies it or not, so the ramp without noise calibrates from the
+       same draws as the ramp with it.
+   * - The sequencer testbench read CODE 2 codes from ideal at whole coarse
+       units, with S measured as 127.
+     - The design values put F1 and F2 exactly on decision levels, and the
+       rounding of reals resolved the two ties apart.
+     - The testbench calibrates with the model's calibration noise on.
+   * - The conversion after a calibration started a cycle late in the
+       testbench, and the next CAL was lost.
+     - The testbench waited for the pairs and the 20 cycles of the
+       division, while the sequencer returns idle one rising edge later,
+       on the edge that ends the division.
+     - The testbench waits for that edge.
+   * - A planted edit that drops a START arriving in the pairs was not
+       caught.
+     - The testbench's second START pulse, in the division, set the pending
+       START again.
+     - Each pulse is given in a calibration of its own.
+   * - The testbench did not compile, and a message came out blank.
+     - ``before`` is a reserved word, Icarus takes no outputs on a
+       function, and it loses a string that comes out of ``?:``.
+     - Renamed, two functions for the code bounds, and ``if`` for the
+       message strings.
+   * - The sequencer with three kinds of pair did not compile in Icarus.
+     - The next unit was assigned from a ``?:`` of enum constants, which
+       Icarus takes as a plain vector that needs a cast.
+     - A ``case`` on the unit.
