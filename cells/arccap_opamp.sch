@@ -16,12 +16,12 @@ C {ipin.sym} 0 -180 0 0 {name=p5 lab=VBN}
 C {ipin.sym} 0 -150 0 0 {name=p6 lab=VBNC}
 C {iopin.sym} 0 -120 0 0 {name=p7 lab=VDD}
 C {iopin.sym} 0 -90 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MTAIL W=80 L=1 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MTAIL W=160 L=1 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 -200 0 0 {name=l1 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 420 -230 0 1 {name=l2 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 -170 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -200 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {twenty 5 uA fingers, 100 uA of gm for 50 MHz at fast; no cascode, which kept only 13 mV of margin} 460 -220 0 0 0.2 0.2 {}
+T {twenty 5 uA units of two 4 um fingers, 100 uA of gm for 50 MHz at fast; no cascode, which kept only 13 mV of margin} 460 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 120 0 0 {name=MINP W=60 L=2 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 120 0 0 {name=l9 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 420 90 0 1 {name=l10 sig_type=std_logic lab=X}
@@ -52,18 +52,18 @@ C {lab_pin.sym} 420 730 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 790 0 1 {name=l27 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 420 760 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {wide for the upper swing at 140 uA; L = 1.5, as L = 1.2 costs 3 dB of gain at fast} 460 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 920 0 0 {name=MSINK W=112 L=1 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 920 0 0 {name=MSINK W=224 L=1 nf=56 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 920 0 0 {name=l29 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 420 890 0 1 {name=l30 sig_type=std_logic lab=SINK}
 C {lab_pin.sym} 420 950 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 920 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {fourteen 5 uA fingers, 140 uA for slew and the second pole; with the tail, 245 uA of the 250 uA allowed} 460 900 0 0 0.2 0.2 {}
+T {twenty-eight 5 uA units of two fingers, 140 uA for slew and the second pole; the low unit density keeps Vdsat small, so VBNC and the lower swing can come down} 460 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MSINKC W=224 L=1 nf=56 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -200 0 0 {name=l33 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 1020 -230 0 1 {name=l34 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1020 -170 0 1 {name=l35 sig_type=std_logic lab=SINK}
 C {lab_pin.sym} 1020 -200 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {cascode for second-stage gain; twice MSINK, so its small Vgs leaves MSINK 0.12 V of margin at slow} 1060 -220 0 0 0.2 0.2 {}
+T {cascode for second-stage gain; its small Vgs leaves MSINK 0.1 V of margin at slow} 1060 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1000 -40 0 0 {name=RZERO L=3 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -70 0 1 {name=l37 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1000 -10 0 1 {name=l38 sig_type=std_logic lab=ZERO}
@@ -88,7 +88,7 @@ T {p half of the MIL gate at the minimum lvt length} 1060 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=CRESET1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 1 {name=l50 sig_type=std_logic lab=EXTRA}
 C {lab_pin.sym} 1000 630 0 1 {name=l51 sig_type=std_logic lab=OUT}
-T {1.82 pF; the three make 5 x Cc in reset, as 4 x Cc left 44 deg at ss, 1.7 V, -40 C with passives low} 1060 580 0 0 0.2 0.2 {}
+T {1.82 pF; the six make 9 x Cc in reset, which narrows the noise frozen on SENSE and holds the reset margin against the series resistor of the T-switch} 1060 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 760 0 0 {name=CRESET2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 730 0 1 {name=l52 sig_type=std_logic lab=EXTRA}
 C {lab_pin.sym} 1000 790 0 1 {name=l53 sig_type=std_logic lab=OUT}
@@ -97,6 +97,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 920 0 0 {name=CRESET3 model=cap_mim_m3_1 
 C {lab_pin.sym} 1000 890 0 1 {name=l54 sig_type=std_logic lab=EXTRA}
 C {lab_pin.sym} 1000 950 0 1 {name=l55 sig_type=std_logic lab=OUT}
 T {copy of CRESET1} 1060 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1080 0 0 {name=CRESET4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1050 0 1 {name=l100 sig_type=std_logic lab=EXTRA}
+C {lab_pin.sym} 1000 1110 0 1 {name=l101 sig_type=std_logic lab=OUT}
+T {copy of CRESET1} 1060 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1240 0 0 {name=CRESET5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1210 0 1 {name=l102 sig_type=std_logic lab=EXTRA}
+C {lab_pin.sym} 1000 1270 0 1 {name=l103 sig_type=std_logic lab=OUT}
+T {copy of CRESET1} 1060 1220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1400 0 0 {name=CRESET6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1370 0 1 {name=l104 sig_type=std_logic lab=EXTRA}
+C {lab_pin.sym} 1000 1430 0 1 {name=l105 sig_type=std_logic lab=OUT}
+T {copy of CRESET1} 1060 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -200 0 0 {name=CBIAS model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -230 0 1 {name=l56 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1600 -170 0 1 {name=l57 sig_type=std_logic lab=VSS}

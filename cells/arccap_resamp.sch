@@ -23,7 +23,7 @@ C {arccap_opamp.sym} 400 -200 0 0 {name=xamp}
 C {lab_pin.sym} 320 -240 0 0 {name=l1 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 320 -160 0 0 {name=l2 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 480 -200 0 1 {name=l3 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 360 -120 3 0 {name=l4 sig_type=std_logic lab=MIL}
+C {lab_pin.sym} 360 -120 3 0 {name=l4 sig_type=std_logic lab=MILOR}
 C {lab_pin.sym} 380 -120 3 0 {name=l5 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 420 -120 3 0 {name=l6 sig_type=std_logic lab=VBNC}
 C {lab_pin.sym} 380 -280 1 0 {name=l7 sig_type=std_logic lab=VDD}
@@ -46,16 +46,14 @@ C {lab_pin.sym} 420 260 0 1 {name=l18 sig_type=std_logic lab=VDD}
 T {p side of the RST inverter} 460 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 100 0 0 {name=MS1N W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 100 0 0 {name=l19 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1020 70 0 1 {name=l20 sig_type=std_logic lab=RES}
+C {lab_pin.sym} 1020 70 0 1 {name=l20 sig_type=std_logic lab=RSW}
 C {lab_pin.sym} 1020 130 0 1 {name=l21 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1020 100 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {lvt for 0.8 V of drive at 0.9 V. Kept small on purpose, because with 2.3 pF on SENSE the two
-switches form a pole near 40 MHz that filters output-stage noise before it is frozen on SENSE.
-This costs some reset phase margin.} 1060 80 0 0 0.2 0.2 {}
+T {lvt for 0.8 V of drive at 0.9 V, small for low charge injection onto SENSE} 1060 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 260 0 0 {name=MS1P W=3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 260 0 0 {name=l23 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 1020 230 0 1 {name=l24 sig_type=std_logic lab=MID}
-C {lab_pin.sym} 1020 290 0 1 {name=l25 sig_type=std_logic lab=RES}
+C {lab_pin.sym} 1020 290 0 1 {name=l25 sig_type=std_logic lab=RSW}
 C {lab_pin.sym} 1020 260 0 1 {name=l26 sig_type=std_logic lab=VDD}
 T {p half of the RES side, at the minimum lvt length} 1060 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 420 0 0 {name=MS2N W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -83,3 +81,46 @@ C {lab_pin.sym} 1020 870 0 1 {name=l40 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 1020 930 0 1 {name=l41 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1020 900 0 1 {name=l42 sig_type=std_logic lab=VDD}
 T {p half of the VREF hold} 1060 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1000 1060 0 0 {name=RSERIES L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1030 0 1 {name=l43 sig_type=std_logic lab=RES}
+C {lab_pin.sym} 1000 1090 0 1 {name=l44 sig_type=std_logic lab=RSW}
+C {lab_pin.sym} 980 1060 0 0 {name=l45 sig_type=std_logic lab=VSS}
+T {about 7.5 kohm in series with the closed T-switch. With the 2.3 pF on SENSE it puts a pole near 8 MHz
+inside the reset loop, which filters the output-stage noise frozen on SENSE. A resistor adds no charge
+injection and no cold-corner drift, where longer switches would add both} 1060 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=MNORRSTN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 420 0 0 {name=l46 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 420 390 0 1 {name=l47 sig_type=std_logic lab=MILNOR}
+C {lab_pin.sym} 420 450 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 420 0 1 {name=l49 sig_type=std_logic lab=VSS}
+T {Miller boost while RST or MIL is high: the sequencer raises MIL half a clock after RST, and the unity-gain loop with the plain Miller capacitor has almost no margin} 460 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 580 0 0 {name=MNORMILN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 580 0 0 {name=l50 sig_type=std_logic lab=MIL}
+C {lab_pin.sym} 420 550 0 1 {name=l51 sig_type=std_logic lab=MILNOR}
+C {lab_pin.sym} 420 610 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 580 0 1 {name=l53 sig_type=std_logic lab=VSS}
+T {NOR n half, minimum} 460 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 740 0 0 {name=MNORRSTP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 740 0 0 {name=l54 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 420 710 0 1 {name=l55 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 770 0 1 {name=l56 sig_type=std_logic lab=NORMID}
+C {lab_pin.sym} 420 740 0 1 {name=l57 sig_type=std_logic lab=VDD}
+T {NOR p stack} 460 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MNORMILP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 900 0 0 {name=l58 sig_type=std_logic lab=MIL}
+C {lab_pin.sym} 420 870 0 1 {name=l59 sig_type=std_logic lab=NORMID}
+C {lab_pin.sym} 420 930 0 1 {name=l60 sig_type=std_logic lab=MILNOR}
+C {lab_pin.sym} 420 900 0 1 {name=l61 sig_type=std_logic lab=VDD}
+T {NOR p stack} 460 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1060 0 0 {name=MORINVN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1060 0 0 {name=l62 sig_type=std_logic lab=MILNOR}
+C {lab_pin.sym} 420 1030 0 1 {name=l63 sig_type=std_logic lab=MILOR}
+C {lab_pin.sym} 420 1090 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 1060 0 1 {name=l65 sig_type=std_logic lab=VSS}
+T {inverter to the op-amp MIL input, minimum} 460 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1220 0 0 {name=MORINVP W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1220 0 0 {name=l66 sig_type=std_logic lab=MILNOR}
+C {lab_pin.sym} 420 1190 0 1 {name=l67 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 1250 0 1 {name=l68 sig_type=std_logic lab=MILOR}
+C {lab_pin.sym} 420 1220 0 1 {name=l69 sig_type=std_logic lab=VDD}
+T {p side of the MIL inverter} 460 1200 0 0 0.2 0.2 {}

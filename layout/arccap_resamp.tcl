@@ -6,13 +6,13 @@
 
 # name        model            W      L     nf
 set sizes {
-    MTAIL     nfet_01v8        80     1     20
+    MTAIL     nfet_01v8        160    1     40
     MINP      nfet_01v8_lvt    60     2     6
     MINN      nfet_01v8_lvt    60     2     6
     MLOADD    pfet_01v8_lvt    48     1.5   3
     MLOAD     pfet_01v8_lvt    48     1.5   3
     MOUT      pfet_01v8_lvt    288    1.5   18
-    MSINK     nfet_01v8        112    1     28
+    MSINK     nfet_01v8        224    1     56
     MSINKC    nfet_01v8        224    1     56
     MMILN     nfet_01v8_lvt    8      0.15  2
     MMILP     pfet_01v8_lvt    8      0.35  2
@@ -22,6 +22,12 @@ set sizes {
     MMILINVP  pfet_01v8        1      0.15  1
     MRSTINVN  nfet_01v8        0.42   0.15  1
     MRSTINVP  pfet_01v8        1      0.15  1
+    MNORRSTN  nfet_01v8        0.42   0.15  1
+    MNORMILN  nfet_01v8        0.42   0.15  1
+    MNORRSTP  pfet_01v8        1      0.15  1
+    MNORMILP  pfet_01v8        1      0.15  1
+    MORINVN   nfet_01v8        0.42   0.15  1
+    MORINVP   pfet_01v8        1      0.15  1
     MS1N      nfet_01v8_lvt    1.5    0.15  1
     MS2N      nfet_01v8_lvt    1.5    0.15  1
     MS3N      nfet_01v8_lvt    1      0.15  1
@@ -40,18 +46,24 @@ set terminals {
     MOUT      OUT     X       VDD     VDD
     MSINK     SINK    VBN     VSS     VSS
     MSINKC    OUT     VBNC    SINK    VSS
-    MMILN     ZERO    MIL     EXTRA   VSS
+    MMILN     ZERO    MILOR   EXTRA   VSS
     MMILP     EXTRA   MILB    ZERO    VDD
     MHOLDN    EXTRA   MILB    OUT     VSS
-    MHOLDP    EXTRA   MIL     OUT     VDD
-    MMILINVN  MILB    MIL     VSS     VSS
-    MMILINVP  MILB    MIL     VDD     VDD
+    MHOLDP    EXTRA   MILOR   OUT     VDD
+    MMILINVN  MILB    MILOR   VSS     VSS
+    MMILINVP  MILB    MILOR   VDD     VDD
     MRSTINVN  RSTB    RST     VSS     VSS
     MRSTINVP  RSTB    RST     VDD     VDD
-    MS1N      RES     RST     MID     VSS
+    MNORRSTN  MILNOR  RST     VSS     VSS
+    MNORMILN  MILNOR  MIL     VSS     VSS
+    MNORRSTP  NORMID  RST     VDD     VDD
+    MNORMILP  MILNOR  MIL     NORMID  VDD
+    MORINVN   MILOR   MILNOR  VSS     VSS
+    MORINVP   MILOR   MILNOR  VDD     VDD
+    MS1N      RSW     RST     MID     VSS
     MS2N      MID     RST     SENSE   VSS
     MS3N      MID     RSTB    VREF    VSS
-    MS1P      RES     RSTB    MID     VDD
+    MS1P      RSW     RSTB    MID     VDD
     MS2P      MID     RSTB    SENSE   VDD
     MS3P      MID     RST     VREF    VDD
 }
@@ -62,12 +74,18 @@ set capacitors {
     CRESET1   EXTRA   OUT     30     30
     CRESET2   EXTRA   OUT     30     30
     CRESET3   EXTRA   OUT     30     30
+    CRESET4   EXTRA   OUT     30     30
+    CRESET5   EXTRA   OUT     30     30
+    CRESET6   EXTRA   OUT     30     30
     CBIAS     VBN     VSS     31.5   31.5
     CBIASC    VBNC    VSS     22     22
 }
 
-# RZERO runs from X to ZERO
-set resistor_length 3
+# name        L      top     bottom
+set resistors {
+    RZERO     3      X       ZERO
+    RSERIES   15     RSW     RES
+}
 
 # coarse CDAC unit cell for C2
 set unit_cap 2.1
@@ -80,7 +98,7 @@ set unit_cap 2.1
 # T-switch sit in rings of their own with the VREF hold between them, because
 # any coupling from RES or OUT to SENSE adds to C2 and moves the gain. Every
 # SENSE connection lies left of every RES and OUT connection, so that no RES
-# or OUT line crosses the SENSE track.
+# or OUT line crosses the SENSE track. A group of kind r is one resistor.
 set groups {
     tail     n  {MTAIL}
     pair     n  {D MINP:1 MINN:1 MINN:1 MINP:1 MINP:1 MINN:1 MINN:1 MINP:1 MINP:1 MINN:1 MINN:1 MINP:1 D}
@@ -90,15 +108,19 @@ set groups {
     holdp    p  {MS3P MRSTINVP}
     resn     n  {MS1N}
     resp     p  {MS1P}
+    series   r  {RSERIES}
     load     p  {D MLOADD:1 MLOAD:1 MLOAD:1 MLOADD:1 MLOADD:1 MLOAD:1 D}
     output   p  {MOUT}
     sink     n  {MSINK MSINKC}
     milnmos  n  {MMILN MHOLDN MMILINVN}
     milpmos  p  {MMILP MHOLDP MMILINVP}
+    milorn   n  {MNORRSTN MNORMILN MORINVN}
+    milorp   p  {MNORRSTP MNORMILP MORINVP}
+    zero     r  {RZERO}
 }
 
 # channel tracks from the bottom up, and the ports
-set tracks {VSS TAIL X MIR SINK MILB MID RSTB RST MIL VREF SENSE VBN VBNC ZERO EXTRA RES OUT VDD}
+set tracks {VSS TAIL X MIR SINK MILB NORMID MILNOR MILOR MID RSTB RST MIL VREF SENSE VBN VBNC ZERO EXTRA RSW RES OUT VDD}
 set ports  {SENSE RES OUT VREF RST MIL VBN VBNC VDD VSS}
 
 set track_pitch     0.9
@@ -260,6 +282,7 @@ proc check_fingers {} {
     global groups sizes
     array set placed {}
     foreach {group kind tokens} $groups {
+        if {$kind eq "r"} continue
         foreach token $tokens {
             if {$token eq "D"} continue
             lassign [split $token :] name fingers
@@ -393,6 +416,29 @@ proc draw_group {tokens kind left} {
     return [list $right $ring_top $ring_bottom]
 }
 
+# ---------------------------------------------------------------- resistors
+
+# a high-po resistor standing in the row, its ends taken up to their tracks
+proc draw_resistor {name left} {
+    global resistors
+    set index [lsearch -exact $resistors $name]
+    lassign [lrange $resistors $index [expr {$index + 3}]] name length top bottom
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l $length guard 0]
+    set ends [internal_bbox $cell xpc]
+    set x [expr {$left + 1.0}]
+    set y -6.0
+    place_cell $cell $x $y
+    load arccap_resamp
+    set end_top [expr {$y + [lindex $ends 3] - 1.0}]
+    set end_bottom [expr {$y - [lindex $ends 3] + 1.0}]
+    via1_at $x $end_top
+    vertical_m3 $x $end_top $top
+    via1_at $x $end_bottom
+    paint_box m2 [expr {$x - 0.18}] [expr {$end_bottom - 0.18}] [expr {$x + 1.0}] [expr {$end_bottom + 0.18}]
+    vertical_m3 [expr {$x + 0.8}] $end_bottom $bottom
+    return [expr {$x + 2.0}]
+}
+
 # ---------------------------------------------------------------- capacitor cells
 
 proc cap_cell {w l} {
@@ -437,23 +483,13 @@ set left 0.0
 array set group_left {}
 foreach {name kind tokens} $groups {
     set group_left($name) $left
-    lassign [draw_group $tokens $kind $left] right ring_top ring_bottom
+    if {$kind eq "r"} {
+        set right [draw_resistor [lindex $tokens 0] $left]
+    } else {
+        lassign [draw_group $tokens $kind $left] right ring_top ring_bottom
+    }
     set left [expr {$right + $group_gap}]
 }
-
-# RZERO at the end of the row
-set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l $resistor_length guard 0]
-set resistor_ends [internal_bbox $resistor xpc]
-set resistor_x [expr {$left + 1.0}]
-set resistor_y -6.0
-place_cell $resistor $resistor_x $resistor_y
-set end_top [expr {$resistor_y + [lindex $resistor_ends 3] - 1.0}]
-set end_bottom [expr {$resistor_y - [lindex $resistor_ends 3] + 1.0}]
-via1_at $resistor_x $end_top
-vertical_m3 $resistor_x $end_top X
-via1_at $resistor_x $end_bottom
-paint_box m2 [expr {$resistor_x - 0.18}] [expr {$end_bottom - 0.18}] [expr {$resistor_x + 1.0}] [expr {$end_bottom + 0.18}]
-vertical_m3 [expr {$resistor_x + 0.8}] $end_bottom ZERO
 
 # ---------------------------------------------------------------- C2 array
 
