@@ -50,6 +50,13 @@ let vref = onoise_total
 set vref = $&vref
 
 * comparator: integration noise at this temperature
+* The controls go back to their amplification levels and LHOLD shrinks to
+* 1 uH first. With the reset levels or the 1e12 H hold the transient failed
+* on a timestep at one corner or another.
+alter @vrst[dc] = 0
+alter @vmil[dc] = 0
+alter @vsmp[dc] = $supply
+alter @lhold[inductance] = 1u
 save v(nclk) v(xncomp.xp) @m.xncomp.xm1.msky130_fd_pr__nfet_01v8[gm]
 tran 0.1n $decision_stop
 let comparator_clock = v(nclk)
