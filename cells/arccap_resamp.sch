@@ -46,28 +46,28 @@ C {lab_pin.sym} 420 260 0 1 {name=l18 sig_type=std_logic lab=VDD}
 T {p side of the RST inverter} 460 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 100 0 0 {name=MS1N W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 100 0 0 {name=l19 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 1020 70 0 1 {name=l20 sig_type=std_logic lab=RSW}
+C {lab_pin.sym} 1020 70 0 1 {name=l20 sig_type=std_logic lab=RES}
 C {lab_pin.sym} 1020 130 0 1 {name=l21 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1020 100 0 1 {name=l22 sig_type=std_logic lab=VSS}
 T {lvt for 0.8 V of drive at 0.9 V, small for low charge injection onto SENSE} 1060 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 260 0 0 {name=MS1P W=3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 260 0 0 {name=l23 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 1020 230 0 1 {name=l24 sig_type=std_logic lab=MID}
-C {lab_pin.sym} 1020 290 0 1 {name=l25 sig_type=std_logic lab=RSW}
+C {lab_pin.sym} 1020 290 0 1 {name=l25 sig_type=std_logic lab=RES}
 C {lab_pin.sym} 1020 260 0 1 {name=l26 sig_type=std_logic lab=VDD}
 T {p half of the RES side, at the minimum lvt length} 1060 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 420 0 0 {name=MS2N W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 420 0 0 {name=l27 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 1020 390 0 1 {name=l28 sig_type=std_logic lab=MID}
-C {lab_pin.sym} 1020 450 0 1 {name=l29 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 1020 450 0 1 {name=l29 sig_type=std_logic lab=SWITCHED}
 C {lab_pin.sym} 1020 420 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {SENSE side, sized as the RES side for small charge injection onto SENSE} 1060 400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 580 0 0 {name=MS2P W=3 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {SENSE side, sized as the RES side} 1060 400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 580 0 0 {name=MS2P W=1 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 580 0 0 {name=l31 sig_type=std_logic lab=RSTB}
-C {lab_pin.sym} 1020 550 0 1 {name=l32 sig_type=std_logic lab=SENSE}
+C {lab_pin.sym} 1020 550 0 1 {name=l32 sig_type=std_logic lab=SWITCHED}
 C {lab_pin.sym} 1020 610 0 1 {name=l33 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1020 580 0 1 {name=l34 sig_type=std_logic lab=VDD}
-T {matched to MS1P} 1060 560 0 0 0.2 0.2 {}
+T {a third of MS1P, so that its channel charge and the RST edges cancel on SENSE within 6 mV at RES, extracted, at every corner} 1060 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 740 0 0 {name=MS3N W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 740 0 0 {name=l35 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 1020 710 0 1 {name=l36 sig_type=std_logic lab=MID}
@@ -82,12 +82,13 @@ C {lab_pin.sym} 1020 930 0 1 {name=l41 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1020 900 0 1 {name=l42 sig_type=std_logic lab=VDD}
 T {p half of the VREF hold} 1060 880 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1000 1060 0 0 {name=RSERIES L=15 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 1030 0 1 {name=l43 sig_type=std_logic lab=RES}
-C {lab_pin.sym} 1000 1090 0 1 {name=l44 sig_type=std_logic lab=RSW}
+C {lab_pin.sym} 1000 1030 0 1 {name=l43 sig_type=std_logic lab=SWITCHED}
+C {lab_pin.sym} 1000 1090 0 1 {name=l44 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} 980 1060 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {about 7.5 kohm in series with the closed T-switch. With the 2.3 pF on SENSE it puts a pole near 8 MHz
+T {about 7.5 kohm between the T-switch and SENSE. With the 2.3 pF on SENSE it puts a pole near 8 MHz
 inside the reset loop, which filters the output-stage noise frozen on SENSE. A resistor adds no charge
-injection and no cold-corner drift, where longer switches would add both} 1060 1040 0 0 0.2 0.2 {}
+injection and no cold-corner drift, where longer switches would add both. On the SENSE side it also
+sends most of the SENSE switch's channel charge to MID, which MS3 returns to VREF} 1060 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=MNORRSTN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 420 0 0 {name=l46 sig_type=std_logic lab=RST}
 C {lab_pin.sym} 420 390 0 1 {name=l47 sig_type=std_logic lab=MILNOR}

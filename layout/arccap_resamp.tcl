@@ -32,7 +32,7 @@ set sizes {
     MS2N      nfet_01v8_lvt    1.5    0.15  1
     MS3N      nfet_01v8_lvt    1      0.15  1
     MS1P      pfet_01v8_lvt    3      0.35  1
-    MS2P      pfet_01v8_lvt    3      0.35  1
+    MS2P      pfet_01v8_lvt    1      0.35  1
     MS3P      pfet_01v8_lvt    2      0.35  1
 }
 
@@ -60,11 +60,11 @@ set terminals {
     MNORMILP  MILNOR  MIL     NORMID  VDD
     MORINVN   MILOR   MILNOR  VSS     VSS
     MORINVP   MILOR   MILNOR  VDD     VDD
-    MS1N      RSW     RST     MID     VSS
-    MS2N      MID     RST     SENSE   VSS
+    MS1N      RES     RST     MID     VSS
+    MS2N      MID     RST     SWITCHED VSS
     MS3N      MID     RSTB    VREF    VSS
-    MS1P      RSW     RSTB    MID     VDD
-    MS2P      MID     RSTB    SENSE   VDD
+    MS1P      RES     RSTB    MID     VDD
+    MS2P      MID     RSTB    SWITCHED VDD
     MS3P      MID     RST     VREF    VDD
 }
 
@@ -84,7 +84,7 @@ set capacitors {
 # name        L      top     bottom
 set resistors {
     RZERO     3      X       ZERO
-    RSERIES   15     RSW     RES
+    RSERIES   15     SWITCHED SENSE
 }
 
 # coarse CDAC unit cell for C2
@@ -104,11 +104,11 @@ set groups {
     pair     n  {D MINP:1 MINN:1 MINN:1 MINP:1 MINP:1 MINN:1 MINN:1 MINP:1 MINP:1 MINN:1 MINN:1 MINP:1 D}
     sensen   n  {MS2N}
     sensep   p  {MS2P}
+    series   r  {RSERIES}
     holdn    n  {MS3N MRSTINVN}
     holdp    p  {MS3P MRSTINVP}
     resn     n  {MS1N}
     resp     p  {MS1P}
-    series   r  {RSERIES}
     load     p  {D MLOADD:1 MLOAD:1 MLOAD:1 MLOADD:1 MLOADD:1 MLOAD:1 D}
     output   p  {MOUT}
     sink     n  {MSINK MSINKC}
@@ -120,7 +120,7 @@ set groups {
 }
 
 # channel tracks from the bottom up, and the ports
-set tracks {VSS TAIL X MIR SINK MILB NORMID MILNOR MILOR MID RSTB RST MIL VREF SENSE VBN VBNC ZERO EXTRA RSW RES OUT VDD}
+set tracks {VSS TAIL X MIR SINK MILB NORMID MILNOR MILOR MID RSTB RST MIL VREF SWITCHED SENSE VBN VBNC ZERO EXTRA RES OUT VDD}
 set ports  {SENSE RES OUT VREF RST MIL VBN VBNC VDD VSS}
 
 set track_pitch     0.9
