@@ -5,8 +5,10 @@
 * A failed measure keeps its old value, so every result starts from a value
 * that no waveform gives and is checked before it is used.
 unlet settle_time
+unlet settle_size
 let settle_ok = 1
 let settle_final = 1e30
+let settle_before = 1e30
 let settle_cross = -1
 
 * inputs
@@ -34,15 +36,20 @@ else
   let settle_ok = 0
 end
 
-* final value and last exit from the band
+* final value, level at the start and last exit from the band
 if settle_ok
   meas tran settle_final find settle_wave at=$&settle_end
+  meas tran settle_before find settle_wave at=$&settle_start
   let settle_error = abs(settle_wave - settle_final)
   meas tran settle_cross when settle_error=$&settle_band cross=last from=$&settle_start to=$&settle_end
 end
 if settle_ok
   if settle_final = 1e30
     echo "Error: measure_settle: no value at settle_end"
+    let settle_ok = 0
+  end
+  if settle_before = 1e30
+    echo "Error: measure_settle: no value at settle_start"
     let settle_ok = 0
   end
 end
@@ -55,4 +62,5 @@ end
 
 if settle_ok
   let settle_time = settle_cross - settle_start
+  let settle_size = abs(settle_final - settle_before)
 end

@@ -33,6 +33,8 @@ def test_settle_first_order(tmp_path):
     output, figures = run_case("settle_first_order.sp", tmp_path)
     assert figures["rise_us"] == [pytest.approx(math.log(1 / 1e-3), rel=1e-3)], output
     assert figures["fall_us"] == [pytest.approx(math.log(0.5 / 1e-4), rel=1e-3)], output
+    assert figures["rise_size"] == [pytest.approx(1.0, rel=1e-3)], output
+    assert figures["fall_size"] == [pytest.approx(0.5, rel=1e-3)], output
 
     # the fall's own tail still adds to the kick where it leaves the band
     def kick(t):
@@ -95,6 +97,21 @@ def test_slowest_in_every_order(tmp_path):
 def test_slowest_refuses(tmp_path, case):
     output, figures = run_case(case, tmp_path)
     assert_refused(output, figures, "slowest_ns")
+
+
+# ---------------------------------------------------------------- smallest of several
+
+def test_smallest_in_every_order(tmp_path):
+    output, figures = run_case("smallest_orders.sp", tmp_path)
+    assert figures["first_v"] == [pytest.approx(0.8)], output
+    assert figures["second_v"] == [pytest.approx(0.8)], output
+    assert figures["middle_v"] == [pytest.approx(0.4)], output
+
+
+@pytest.mark.parametrize("case", ["smallest_missing.sp", "smallest_failed_entry.sp"])
+def test_smallest_refuses(tmp_path, case):
+    output, figures = run_case(case, tmp_path)
+    assert_refused(output, figures, "smallest_v")
 
 
 # ---------------------------------------------------------------- noise

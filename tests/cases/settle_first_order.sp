@@ -17,7 +17,7 @@ CKICK  KICK    0     1n
 set num_threads=1
 tran 2n 41u 0 2n
 
-* rise to 1 mV: 1 us * ln(1 / 1m) = 6.908 us
+* rise to 1 mV: 1 us * ln(1 / 1m) = 6.908 us, a step of 1 V
 let settle_wave = v(out)
 let settle_start = 1u
 let settle_end = 20.9u
@@ -25,14 +25,16 @@ let settle_band = 1m
 .include $ROOT/benches/measure_settle.inc
 let rise_us = settle_time*1e6
 echo rise_us = $&rise_us
+echo rise_size = $&settle_size
 
-* fall to 0.1 mV: 1 us * ln(0.5 / 0.1m) = 8.517 us
+* fall to 0.1 mV: 1 us * ln(0.5 / 0.1m) = 8.517 us, a step of 0.5 V
 let settle_start = 21u
 let settle_end = 40.9u
 let settle_band = 0.1m
 .include $ROOT/benches/measure_settle.inc
 let fall_us = settle_time*1e6
 echo fall_us = $&fall_us
+echo fall_size = $&settle_size
 
 * the kick leaves the band last: 31 us + 1 us * ln(2m * (1 - 1/e) / 0.1m) - 21 us
 let settle_wave = v(out) + v(kick)
