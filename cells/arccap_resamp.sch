@@ -67,7 +67,7 @@ C {lab_pin.sym} 980 580 0 0 {name=l31 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 1020 550 0 1 {name=l32 sig_type=std_logic lab=SWITCHED}
 C {lab_pin.sym} 1020 610 0 1 {name=l33 sig_type=std_logic lab=MID}
 C {lab_pin.sym} 1020 580 0 1 {name=l34 sig_type=std_logic lab=VDD}
-T {a third of MS1P, so that its channel charge and the RST edges cancel on SENSE within 6 mV at RES, extracted, at every corner} 1060 560 0 0 0.2 0.2 {}
+T {a third of MS1P, so that its channel charge and the RST edges nearly cancel on SENSE: the reset step at RES stays within 11 mV, extracted} 1060 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 740 0 0 {name=MS3N W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 740 0 0 {name=l35 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} 1020 710 0 1 {name=l36 sig_type=std_logic lab=MID}

@@ -189,6 +189,8 @@ there.
 Two budgets of the architecture are missed at crossings and stand in
 signoff/pending. The op-amp's unity-gain frequency falls to 49.0 MHz at
 fast_hot_low and 45.2 MHz at fast_hot_passives_high, against 50 MHz,
-while the settling that it serves stays within 1.48 us. The output swing
-misses at the 1.7 V and 85 C crossings as it does at the sign-off corners,
-and stays inside the RES window that the converter uses.
+while the settling that it serves stays within 1.48 us. The top of the
+output swing misses at the 1.7 V and 85 C crossings as it does at the
+sign-off corners. At fast_hot_low and slow_hot_low it is 1.299 and 1.317 V,
+below the 1.325 V top of the RES window, so a residue at the top of that
+window meets an op-amp that has lost more than 6 dB of its DC gain.

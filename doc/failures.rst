@@ -99,6 +99,77 @@ are from the schematic unless the extracted residue amplifier is named.
      - The swing is measured on its own bench, opamp_swing, which runs in
        7 to 9 s.
 
+The rework for noise, reset settling, settling on a true 0.8 V step and the
+lower swing failed as follows. Figures are from the extracted residue
+amplifier unless the schematic is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Three more reset Miller plates (9 x Cc in reset) left the noise
+       estimate at 0.132 fF at tt (schematic).
+     - A quarter of the noise frozen on SENSE came from MSINK and MOUT,
+       whose band at SENSE is set by the T-switch pole, not by Cc.
+     - A 7.5 kohm resistor in series with the T-switch puts that pole
+       near 8 MHz. The estimate is 0.102, 0.105 and 0.099 fF.
+   * - Narrow T-switches for the same pole (lvt, W = 0.5 and 1 um) left
+       58 deg of reset margin at slow, and three-times longer ones took the
+       reset step at RES from -15 to -30 mV at fast (schematic).
+     - The narrow lvt devices lose drive at ss and -40 C, and the long ones
+       carry three times the channel charge.
+     - The series resistor, which adds neither.
+   * - The noise bench gave no figure at some corners: the comparator
+       transient stopped on a timestep too small, first at RST, then at
+       xbias.refc at slow.
+     - The transient started from the reset levels, and the 1e12 H hold
+       inductor made the matrix ill-conditioned.
+     - The controls return to the amplification levels and LHOLD is set
+       to 1 uH before the transient. The comparator term is unchanged.
+   * - The 2 us reset after a conversion that railed RES left 0.21, 0.26
+       and 0.14 fF on SENSE at tt, slow and fast (amp_reset, first cut).
+     - RST closing kicks VBN by 6.5 mV through MTAIL's gate, VBN recovers
+       through 200 kohm in 0.7 us, and TAIL, which follows it, moves
+       charge onto SENSE through MINN's gate after RST opens.
+     - RFILTER of 25 kohm. The residual is under 0.001 fF.
+   * - amp_step showed a 2.7 mV undershoot with a 690 ns tail, so 1 mV came
+       at 1.39 us at tt instead of 0.84 us.
+     - OUT couples 1.7 fF onto VBN in the layout, and the same slow VBN
+       moved TAIL and so SENSE's charge.
+     - The faster VBN of the row above. The tail is gone at 10 us.
+   * - With RST high and MIL low the reset loop had 3 to 17 deg of margin
+       (1 deg with the series resistor), and RES rang between 0.17 and
+       1.89 V for the first 0.5 us of a reset at fast.
+     - The sequencer raises MIL half a clock after RST, so the reset loop
+       starts with the plain Miller capacitor.
+     - The Miller switch takes RST or MIL, through a NOR and an inverter in
+       the residue amplifier. RES settles within 0.2 us.
+   * - With the series resistor on the RES side the reset step at RES grew
+       from 37 to 57 mV at tt.
+     - MID, behind the resistor, took less of the SENSE switch's channel
+       charge, so more of it reached SENSE.
+     - The resistor sits between the switch and SENSE, and MS2P is 1 um.
+       The step is 0.7, 5.6 and -6.0 mV at tt, slow and fast.
+   * - amp_reset read 0.041 fF of residual at slow on a circuit that had
+       settled, and the reset step moved by 4 mV when the tolerances were
+       tightened (schematic).
+     - The default charge tolerance of 10 fC lets each switch edge inject
+       a different charge.
+     - chgtol of 1e-18 in amp_reset.
+   * - MCASC widened from 1.5 to 2 um met the lower swing at fast (0.294 V)
+       but left MSINK 80 mV of saturation margin at slow (schematic).
+     - VBNC from a long diode in strong inversion rises with temperature
+       against MSINK's Vdsat.
+     - Every current-source unit at half density, so MSINK's Vdsat falls
+       from 103 to 81 mV at tt, with MCASC at 1.9 um.
+   * - amp_step stepped RES by 0.749 V at tt, not 0.8 V.
+     - Two raw MIM units stepped against a C2 that carries the extracted
+       plate parasitic.
+     - Four units stepped by 0.9 V: 0.843, 0.852 and 0.828 V.
+
 2. Capacitor arrays
 ===================
 
