@@ -51,14 +51,21 @@ set vref = $&vref
 
 * comparator: integration noise at this temperature
 * The controls go back to their amplification levels and LHOLD shrinks to
-* 1 uH first. With the reset levels or the 1e12 H hold the transient failed
-* on a timestep at one corner or another.
+* 1 uH for the transient alone. With the reset levels or the 1e12 H hold the
+* transient failed on a timestep at one corner or another. The reset levels
+* and the hold are restored after it, for callers that go on from there.
+let noise_hold = @lhold[inductance]
+set noise_hold = $&noise_hold
 alter @vrst[dc] = 0
 alter @vmil[dc] = 0
 alter @vsmp[dc] = $supply
 alter @lhold[inductance] = 1u
 save v(nclk) v(xncomp.xp) @m.xncomp.xm1.msky130_fd_pr__nfet_01v8[gm]
 tran 0.1n $decision_stop
+alter @vrst[dc] = $supply
+alter @vmil[dc] = $supply
+alter @vsmp[dc] = 0
+alter @lhold[inductance] = $noise_hold
 let comparator_clock = v(nclk)
 let comparator_latch = v(xncomp.xp)
 let comparator_gm = @m.xncomp.xm1.msky130_fd_pr__nfet_01v8[gm]
