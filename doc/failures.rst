@@ -165,6 +165,13 @@ amplifier unless the schematic is named.
        against MSINK's Vdsat.
      - Every current-source unit at half density, so MSINK's Vdsat falls
        from 103 to 81 mV at tt, with MCASC at 1.9 um.
+   * - The model's amplifier run stopped on a C2 of 1.6e9 fF after the
+       noise bench was mended.
+     - The noise include left LHOLD at 1 uH and the controls at their
+       amplification levels, and the run reads the reset levels and C2
+       after it.
+     - The include restores the reset levels and the hold after its
+       transient.
    * - amp_step stepped RES by 0.749 V at tt, not 0.8 V.
      - Two raw MIM units stepped against a C2 that carries the extracted
        plate parasitic.
