@@ -35,9 +35,9 @@ last column. A run named as a signoff row is part of every CI run.
      - Attenuation array of the same 1 x 1 um cell, under 25 fF of other
        capacitance on TOP, and a fine-gain calibration that measures S.
      - Rows ``error_40`` to ``error_480`` at slow and fast, and
-       ``model_agreement``. The fine-gain calibration is a later mode
-       outside the specification, because the converter rows are met at
-       every corner without it.
+       ``model_agreement``. The span itself is held by ``fine_span_trim``
+       and, after the fine-gain calibration, by ``model_span`` (section 5,
+       V1).
    * - R3
      - serious
      - Binary coarse MSBs made the INL near code 31 depend on units the 500 fF
@@ -88,7 +88,7 @@ last column. A run named as a signoff row is part of every CI run.
 ================================
 
 A second reading of the plan raised two more cases. They are held as follows.
-S2 is deferred with the mode that it concerns.
+
 
 .. list-table::
    :header-rows: 1
@@ -126,8 +126,10 @@ S2 is deferred with the mode that it concerns.
        a code of error at each end of the residue.
      - Calibrate with EXC and OFS held low and D = 0, so HALF puts F1 near 64
        and a rising CALU unit puts F2 near 192 whatever the sensor value.
-     - Deferred with the fine-gain calibration, a later mode outside the
-       specification (README, later work). The rule is kept here for it.
+     - Row ``model_span``, whose model runs calibrate after reset with EXC
+       held low and D = 0 at every corner and sample, and the sequencer
+       testbench, which checks that no coarse plate but B[0] moves in a
+       calibration and rejects a calibration whose F1 or F2 clips.
 
 3. Findings of the first circuit's review
 =========================================
@@ -287,3 +289,121 @@ run in the last column.
      - Rows ``error_40`` to ``error_480``, ``band_208``, ``band_258``,
        ``saturation_recovery`` and ``model_agreement``. The mismatch bench
        stays at the default tolerance, as the design failures record.
+
+5. Findings of the built converter's review
+===========================================
+
+The converter with every row of the specification built was run from a
+clean clone and read as a whole, with 33 conversions of sensor values that
+no bench uses. The cases below were found. Each is held by the row, test or
+run in the last column, and every row named is part of the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - serious
+     - The fine span was 126.4 to 126.8 codes per Cu against 128 (finite
+       op-amp gain at a noise gain near 60, and the plate parasitic across
+       C2), so every coarse boundary carried a step of about 1.4 codes
+       that two-point calibration leaves. Conversions just above a
+       boundary at slow read +0.22 fF.
+     - The attenuation array has 257 units instead of 251, which puts the
+       span at 127.6 to 128.2 codes per Cu over the three corners and 12
+       mismatch samples. The sequencer measures the span after reset and
+       on CAL from 64 pairs that step CALUP, CALDN and B[0] in turn, each
+       pair after one reset so that the noise frozen at reset cancels, and
+       applies it to every code as 128·(F − 128)/S.
+     - Rows ``boundary_396_2`` to ``boundary_399_1`` (four conversions
+       across the boundary from 31 to 32 units at slow, within 0.2 fF),
+       ``fine_span_trim`` (127.5 to 128.5 codes per Cu before the
+       calibration), ``model_span`` (within 0.5 codes of 128 after it, with
+       the model's noise on) and ``model_inl``, 12 samples at each corner.
+   * - V2
+     - serious
+     - The noise estimate was 0.143 fF at fast against 0.15 fF, 96 % of it
+       the op-amp noise frozen on SENSE when the reset opens.
+     - Reset adds six Miller plates (about 9 Cc), switched in by RST or
+       MIL so that the loop is never left without them, and a 7.5 kohm
+       poly resistor between the T-switch and SENSE narrows the noise
+       that is frozen. The tail and output sink run at half the current
+       density.
+     - Rows ``noise_target`` (at most 0.12 fF at 85 C) and
+       ``reset_margin`` (at least 55 degrees in reset) at every corner.
+   * - V3
+     - serious
+     - In the drawn amplifier SENSE runs beside RST, RSTB and VBN, and RES
+       stepped by 36 to 40 mV when the reset opened, against 1.8 mV on the
+       schematic.
+     - The series resistor on the SENSE side of the T-switch and a smaller
+       MS2P bring the step to 0.7, 5.6 and -6.0 mV (tt, slow, fast,
+       extracted). The shielding of SENSE is drawn with the rest of the
+       core.
+     - The reset step read by the model's settling block run
+       (``reset_step_v``), carried by ``model_inl`` and
+       ``model_agreement``. No row bounds it yet.
+   * - V4
+     - serious
+     - amp_step stepped RES by 0.749 V, not 0.8 V, and read the final value
+       2.95 us after the step, before a 690 ns tail from the bias nodes had
+       settled.
+     - Four unit cells step SENSE by 0.9 V, each final value is read after
+       a 12 us hold, and VBN's filter resistor is 25 kohm instead of
+       200 kohm.
+     - Rows ``amp_step_size`` (at least 0.8 V at RES) and
+       ``amp_settling`` at every corner.
+   * - V5
+     - serious
+     - With START held the reset between conversions lasts 2 us, and no
+       transistor bench had run two conversions in a row. A reset
+       transient after a conversion that ends at a rail left 0.14 to
+       0.26 fF on SENSE, and the reset loop had 1 to 17 degrees of margin
+       in the 0.5 us before MIL rose.
+     - MIL's plates follow RST or MIL, and the reset settles to under
+       0.0002 fF.
+     - Rows ``back_to_back`` (two 500 fF conversions with START held at
+       slow, the second within one code of a single conversion) and
+       ``reset_settling`` (at most 0.02 fF after the 2 us reset) at every
+       corner.
+   * - V6
+     - minor
+     - The swing budget's top fell below the RES window at the 1.7 V hot
+       crossings while the crossing record said it stayed inside, and
+       opamp_swing_low had one attempt of its own.
+     - The output sink at half the current density meets the low end
+       (0.217 to 0.291 V). The top is unmet after four recorded attempts
+       of its own, and the crossing record says where it falls short.
+     - Rows ``opamp_swing_low`` and ``opamp_swing_high`` (pending, with its
+       attempts), and ``make crossings``.
+   * - V7
+     - minor
+     - The tool row on MIM extraction did not say that most of the
+       plate-to-plate capacitance comes from the capm layer's plane in the
+       kit's tech file.
+     - The pending row states the split (0.47 fF of it shielded in
+       silicon, 0.21 fF real). The bridge drawn from C2's unit cell is
+       the rest of the fix.
+     - Reading; the drawn bridge.
+   * - V8
+     - minor
+     - The mismatch bench and the crossing conversions ran at the default
+       tolerance, which can move a calibrated error by 0.17 fF.
+     - Both run at ``reltol=3e-5``, as the converter bench does.
+     - Row ``mismatch_error`` and ``make crossings``.
+   * - V9
+     - minor
+     - ``make`` read a 250 fF sensor as 236.99 fF from a stale unit value,
+       took no sensor or corner, accepted -10 fF, and hand-typed figures
+       disagreed between documents.
+     - ``make SENSOR=... CORNER=...`` rejects bad input before simulating,
+       converts 0 fF, the value and 500 fF at the corner with the residue
+       amplifier extracted from its layout, and reads the capacitance from
+       that corner's own calibration. ``make results`` writes the README's
+       results table from the sign-off's own values.
+     - tests/test_typical_conversion.py and tests/test_results_table.py.

@@ -497,6 +497,18 @@ amplifier unless the schematic is named.
      - The main command writes the kit's settings into build/typical/spice
        and points ``SPICE_USERINIT_DIR`` there. The codes at tt (195, 3187
        and 6187 for 0, 250 and 500 fF, schematic) did not move.
+   * - After the reset network was reworked, three of the four boundary
+       values at slow lay above the boundary from 31 to 32 units.
+     - The reset step at RES fell from 39 to 5.6 mV, which moved the 0 fF
+       code from 178 to 188 and the boundary from 398.8 to 397.65 fF.
+     - The values are 396.2, 397.3, 398.0 and 399.1 fF, 0.35 and 1.45 fF
+       to each side of the new boundary (codes 4156 and 4163 on either
+       side of it).
+   * - The main command read 250 fF as 249.67 fF at tt on the schematics.
+     - The bridge units carry the plate parasitic of the drawn C2, which
+       the schematic C2 lacks, so the stage ratio was about 5 % off.
+     - The main command simulates the residue amplifier from its own
+       extraction (``make extracted``) and reads 249.96 fF.
 
 9. Sequencer calibration and model
 ==================================

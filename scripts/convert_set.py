@@ -26,20 +26,20 @@ import convert_run
 SETS = {
     "convert": {"0": 0, "40": 40, "208": 208.6, "250": 250, "258": 258.5,
                 "recover": "46.45*cu_cell", "480": 480, "500": 500},
-    "boundary": {"0": 0, "397_3": 397.3, "398_4": 398.4, "399_2": 399.2, "400_3": 400.3,
+    "boundary": {"0": 0, "396_2": 396.2, "397_3": 397.3, "398_0": 398.0, "399_1": 399.1,
                  "500": 500},
 }
 
-# The slow corner's boundary from 31 to 32 coarse units lies at 398.8 fF with
-# the extracted amplifier: codes 178 and 5171 at 0 and 500 fF put code 4160
-# there. The four values sit 1.5 and 0.4 fF to each side, so they still
-# straddle it if the reset step moves it by 1 fF.
+# The slow corner's boundary from 31 to 32 coarse units lies at 397.65 fF with
+# the extracted amplifier (codes 4156 and 4167 at 397.3 and 398.4 fF, with
+# 188 and 5182 at 0 and 500 fF). The four values sit 0.35 and 1.45 fF to each
+# side, so they still straddle it if the reset step moves it by 1 fF.
 
 # conversion that gives conversion_us and power_mw
 TIMED = {"convert": "250", "boundary": None}
 
 # conversions whose worst calibrated error is error_max_ff
-WORST_OF = {"convert": ("40", "250", "480"), "boundary": ("397_3", "398_4", "399_2", "400_3")}
+WORST_OF = {"convert": ("40", "250", "480"), "boundary": ("396_2", "397_3", "398_0", "399_1")}
 
 # equal draws agree to well under 1 uV; one device of another draw moves it by mV
 OFFSET_AGREEMENT_UV = 5.0

@@ -172,24 +172,24 @@ def test_worst_of_a_missing_conversion_fails():
 # ---------------------------------------------------------------- boundary set and workers
 
 @pytest.mark.parametrize("errors, worst", [
-    ({"398_4": -2, "399_2": 3}, "399_2"),
-    ({"398_4": -3, "399_2": 2}, "398_4"),
+    ({"397_3": -2, "398_0": 3}, "398_0"),
+    ({"397_3": -3, "398_0": 2}, "397_3"),
 ])
 def test_boundary_set_in_both_orders(bench_env, monkeypatch, capsys, errors, worst):
     status, figures, _ = run_set(monkeypatch, capsys, "boundary", errors=errors)
     assert status == 0
     assert figures["error_max_ff"] == figures[f"error_{worst}_ff"]
     assert figures["error_max_ff"] == pytest.approx(3 / gain(), abs=0.05)
-    assert figures["signed_399_2_ff"] * errors["399_2"] > 0
-    assert figures["error_397_3_ff"] < 0.05 and figures["error_400_3_ff"] < 0.05
+    assert figures["signed_398_0_ff"] * errors["398_0"] > 0
+    assert figures["error_396_2_ff"] < 0.05 and figures["error_399_1_ff"] < 0.05
     assert "conversion_us" not in figures
-    assert (bench_env / "sensor_400_3" / "sensor.spice").read_text() == ".param sensor = 400.3f\n"
+    assert (bench_env / "sensor_399_1" / "sensor.spice").read_text() == ".param sensor = 399.1f\n"
 
 
-def test_boundary_values_straddle_398_8_ff():
+def test_boundary_values_straddle_397_65_ff():
     values = [cs.SETS["boundary"][label] for label in cs.WORST_OF["boundary"]]
-    assert sum(value < 398.8 for value in values) == sum(value > 398.8 for value in values) == 2
-    assert all(abs(value - 398.8) <= 2 for value in values)
+    assert sum(value < 397.65 for value in values) == sum(value > 397.65 for value in values) == 2
+    assert all(abs(value - 397.65) <= 2 for value in values)
 
 
 @pytest.mark.parametrize("text, count, expected", [("", 8, 8), ("3", 8, 3), ("20", 6, 6), ("1", 8, 1)])
