@@ -75,7 +75,7 @@ results: $(VENV)/ready
 	$(PYTHON) scripts/results_table.py
 
 # waveform plot for the documentation
-plot: netlists banks $(VENV)/ready
+plot: netlists banks extracted $(VENV)/ready
 	cd scripts && $(abspath $(PYTHON)) plot_conversion.py
 
 # model transfer and INL plots for the datasheet, from a sign-off run's model folder
@@ -86,7 +86,7 @@ model-plots: $(VENV)/ready
 
 # block benches at the corner crossings, run by hand; logs in build/crossings
 CROSSINGS        := fast_hot_low slow_hot_low fast_cold_high slow_cold_passives_low fast_hot_passives_high
-CROSSING_BENCHES := startup opamp opamp_swing amp_loop amp_step comparator arrays convert_set
+CROSSING_BENCHES := startup opamp opamp_swing amp_loop amp_step amp_reset comparator arrays convert_set
 
 crossings: netlists banks $(VENV)/ready
 	@mkdir -p $(BUILD)/crossings

@@ -19,6 +19,7 @@ def main():
 
     folder = typical.ROOT / "build" / "plot"
     leaves = [typical.ROOT / "build" / "xschem" / f"{leaf}.spice" for leaf in typical.LEAVES]
+    leaves.append(typical.ROOT / typical.DRAWN)
     try:
         typical.simulator_init(typical.ROOT / "build" / "typical" / "spice")
         typical.convert_run.prepare(folder, typical.header(), leaves, 250)

@@ -7,10 +7,13 @@ a 1 MHz clock, from a 1.7 to 1.9 V supply over -40 to 85 C. A coarse 6-bit
 charge-balancing CDAC cancels the sensor at the virtual ground of a residue
 amplifier with a gain of 16, and an 8-bit top-plate SAR resolves the residue
 with the same StrongARM comparator. The fine range spans two coarse steps, so
-coarse decision errors and comparator offset are absorbed. A real-number
-SystemVerilog model of the converter, with its parameters from block runs at
-each corner, carries the linearity and noise figures that a transient cannot.
-The datasheet is doc/datasheet.rst.
+coarse decision errors and comparator offset are absorbed. The fine CDAC's
+attenuation array is trimmed so that one coarse unit spans 128 fine codes,
+and after reset the sequencer measures that span on the chip from 64 pairs of
+unit steps and applies it to every code. A real-number SystemVerilog model
+of the converter, with its parameters from block runs at each corner,
+carries the linearity, noise and calibration figures that a transient
+cannot. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -25,14 +28,14 @@ The datasheet is doc/datasheet.rst.
                    VREF -----------(+)  (arccap_resamp, T-switch reset) |
                                                                     [SMP]
                                                                      |
-                                          arccap_finedac (255 + 251 units) TOP
+                                          arccap_finedac (255 + 257 units) TOP
                                                                      |
                                          arccap_comparator (+) <-----+
                                                    VREF -> (-) ----> CMP
   IBIAS 10 uA -> arccap_bias -> VBN, VBNC
 
-  CLK, START, CAL -> arccap_sequencer -> RST MIL EXC T B HALF SMP F CMPCLK
-                                      -> CODE[12:0] DONE OVER
+  CLK, START, CAL -> arccap_sequencer -> RST MIL EXC T B HALF CALUP CALDN SMP F CMPCLK
+                                      -> CODE[12:0] SPAN[10:0] CALERR DONE OVER
 ```
 
 Every logic line reaches the analog blocks through a sky130_fd_sc_hd buffer
