@@ -8,7 +8,7 @@ once at the crossings that the specification's ranges allow, outside CI, by
 ``make crossings`` (benches/crossings.toml, logs in build/crossings). The
 residue amplifier is simulated extracted and the other blocks as
 schematics, as in CI. Every figure below comes from that run, made on the
-design of this commit.
+design of commit 2305e6a.
 
 1. Crossing corners
 ===================
@@ -56,8 +56,9 @@ where no column says otherwise.
 
 The table gives each row's figure at the five crossings, in the order of the
 table above. A figure in bold misses its limit. The conversion set converts
-0, 250 and 500 fF as three processes and calibrates on 0 and 500 fF
-(the convert_set command bench, scripts/convert_mismatch.py 0 250 500).
+0, 250 and 500 fF as three processes at ``reltol=3e-5`` and calibrates on
+0 and 500 fF (the convert_set command bench, scripts/convert_mismatch.py
+0 250 500).
 
 .. list-table::
    :header-rows: 1
@@ -79,60 +80,74 @@ table above. A figure in bold misses its limit. The conversion set converts
      - 0
    * - amp_phase_margin (amp_loop)
      - at least 55 deg
-     - 88.2
-     - 88.2
-     - 88.1
-     - 88.3
-     - 88.2
-   * - amp_reset_stability (amp_loop)
-     - at least 45 deg
-     - 69.2
-     - 63.1
-     - 65.2
-     - 51.9
-     - 74.8
+     - 88.5
+     - 88.5
+     - 88.4
+     - 88.8
+     - 88.4
+   * - amp_reset_stability and reset_margin (amp_loop)
+     - at least 45 and 55 deg
+     - 71.2
+     - 68.1
+     - 76.4
+     - 58.4
+     - 77.1
    * - amp_settling (amp_step)
      - at most 1.8 us
-     - 1.48
-     - 1.39
-     - 1.38
-     - 1.23
-     - 1.47
+     - 0.993
+     - 1.020
+     - 0.711
+     - 0.765
+     - 0.954
+   * - amp_step_size (amp_step)
+     - at least 0.8 V
+     - 0.838
+     - 0.842
+     - 0.843
+     - 0.831
+     - 0.849
+   * - reset_settling (amp_reset)
+     - at most 0.02 fF
+     - 0.00025
+     - 0.00011
+     - 0.00009
+     - 0.00005
+     - 0.00018
    * - opamp_gain (opamp)
      - at least 74 dB
-     - 74.6
+     - 74.5
      - 77.5
      - 78.5
      - 77.9
      - 75.0
    * - opamp_unity_gain (opamp)
      - at least 50 MHz
-     - **49.0**
-     - 57.1
-     - 70.5
-     - 97.7
-     - **45.2**
+     - **49.2**
+     - 57.0
+     - 70.8
+     - 97.1
+     - **45.3**
    * - opamp_saturation (opamp)
      - at least 100 mV
-     - 146
-     - 153
-     - 120
-     - 122
-     - 150
+     - 130.0
+     - 135.3
+     - 106.3
+     - 106.6
+     - 134.1
    * - opamp_swing_high (opamp_swing)
      - at least 1.45 V
-     - **1.299**
-     - **1.317**
+     - **1.298**
+     - **1.318**
      - 1.557
-     - **1.383**
-     - 1.497
+     - **1.384**
+     - 1.496
    * - opamp_swing_low (opamp_swing)
      - at most 0.3 V
-     - **0.320**
-     - **0.323**
-     - 0.244
-     - 0.243
-     - **0.324**
+     - 0.287
+     - 0.288
+     - 0.220
+     - 0.217
+     - 0.291
    * - comparator_decision (comparator)
      - at most 20 ns
      - 1.06
@@ -149,37 +164,38 @@ table above. A figure in bold misses its limit. The conversion set converts
      - 1, 1
    * - plate_edges (arrays)
      - at most 5 ns
-     - 1.71
-     - 2.13
-     - 1.56
+     - 1.70
+     - 2.12
+     - 1.55
      - 2.35
-     - 1.53
+     - 1.52
    * - error_250_ff (convert_set)
      - at most 0.2 fF
      - 0.042
-     - 0.000
      - 0.042
-     - 0.000
-     - 0.100
+     - 0
+     - 0.034
+     - 0.050
    * - headroom_ff (convert_set)
      - at least 2 fF
-     - 15.8
-     - 15.4
-     - 15.0
-     - 12.3
-     - 18.5
+     - 16.3
+     - 16.0
+     - 16.0
+     - 13.2
+     - 19.2
 
 3. What the crossings found
 ===========================
 
 Every row of the specification holds at the five crossings, and the
-conversion set reads 250 fF within 0.10 fF after calibration at each.
+conversion set reads 250 fF within 0.05 fF after calibration at each.
 
 The first run of the amplifier benches at slow_cold_passives_low gave a
 reset phase margin of 44.2 deg on the extracted amplifier, because low
 resistors shrink the nulling resistor. Larger reset Miller plates, a longer
-nulling resistor and a smaller CMILLER mended it (51.9 deg), and the
-corner stays in benches/crossings.toml.
+nulling resistor and a smaller CMILLER mended it, and the corner stays in
+benches/crossings.toml. It is still the corner of least reset margin
+(58.4 deg).
 
 The comparator bench read -1 mV as 1 at fast_cold_high, though the output
 had fallen. Its check refused any level below 0 V and the output undershot
@@ -187,10 +203,11 @@ ground by 3 uV. The check was mended and the bench now reads both senses
 there.
 
 Two budgets of the architecture are missed at crossings and stand in
-signoff/pending. The op-amp's unity-gain frequency falls to 49.0 MHz at
-fast_hot_low and 45.2 MHz at fast_hot_passives_high, against 50 MHz,
-while the settling that it serves stays within 1.48 us. The top of the
-output swing misses at the 1.7 V and 85 C crossings as it does at the
-sign-off corners. At fast_hot_low and slow_hot_low it is 1.299 and 1.317 V,
-below the 1.325 V top of the RES window, so a residue at the top of that
-window meets an op-amp that has lost more than 6 dB of its DC gain.
+signoff/pending. The op-amp's unity-gain frequency falls to 49.2 MHz at
+fast_hot_low and 45.3 MHz at fast_hot_passives_high, against 50 MHz,
+while the settling that it serves stays within 1.02 us. The top of the
+output swing misses at the 1.7 V crossings as it does at the sign-off
+corners. At fast_hot_low and slow_hot_low it is 1.298 and 1.318 V, below
+the 1.325 V top of the RES window, so a residue at the top of that window
+meets an op-amp that has lost more than 6 dB of its DC gain. The
+conversion set still reads 250 fF within 0.042 fF there.

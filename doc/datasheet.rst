@@ -20,9 +20,12 @@ residue left on the feedback capacitor C2 = 4 Cu appears at RES with a gain
 of 16, and an 8-bit top-plate SAR resolves it with the same StrongARM
 comparator. The fine range covers two coarse steps, so coarse decision
 errors and comparator offset are absorbed. The code is
-N = 128·D + F = 128·Cs/Cu + 192 with a coarse unit Cu of 10.1 fF at typical.
-Every reference is VDD or a ratio of capacitors built from one cell, so a
-two-point calibration at 0 and 500 fF removes the corner's gain and offset.
+N = 128·D + 128 + 128·(F − 128)/S = 128·Cs/Cu + 192, with a coarse unit Cu
+of 10.1 fF at typical and a fine span S of 128 codes per Cu. The fine CDAC's
+attenuation array is trimmed to put S at 128, and after reset the sequencer
+measures S on the chip and applies it to every code. Every reference is VDD
+or a ratio of capacitors built from one cell, so a two-point calibration at
+0 and 500 fF removes the corner's gain and offset.
 
 2. Block diagram
 ================
@@ -41,14 +44,14 @@ The signal path is shown below.
                      VREF -----------(+)  (arccap_resamp, T-switch reset)
                                                                       [SMP]
                                                                        |
-                                            arccap_finedac (255 units) TOP
+                                      arccap_finedac (255 + 257 units) TOP
                                                                        |
                                            arccap_comparator (+) <-----+
                                                      VREF -> (-) ----> CMP
     IBIAS 10 uA -> arccap_bias -> VBN, VBNC
 
-    CLK, START, CAL -> arccap_sequencer -> RST MIL EXC T B HALF SMP F CMPCLK
-                                        -> CODE[12:0] DONE OVER
+    CLK, START, CAL -> arccap_sequencer -> RST MIL EXC T B HALF CALUP CALDN SMP F CMPCLK
+                                        -> CODE[12:0] SPAN[10:0] CALERR DONE OVER
 
 The blocks are listed in the table below.
 
@@ -65,11 +68,11 @@ The blocks are listed in the table below.
        a 2.1 x 2.1 um MIM cell with its plate driver
    * - arccap_resamp
      - extracted layout
-     - Two-stage Miller op-amp, C2 and the T-switch reset, 330 x 78 um
+     - Two-stage Miller op-amp, C2 and the T-switch reset, 448 x 82 um
    * - arccap_finedac
      - schematic
-     - 255 units of 1 x 1 um with an attenuation array of the same cell and
-       the sampling switch SMP
+     - 255 units of 1 x 1 um with an attenuation array of 257 units of the
+       same cell, and the sampling switch SMP
    * - arccap_comparator
      - schematic
      - StrongARM comparator with SR latch
@@ -78,7 +81,8 @@ The blocks are listed in the table below.
      - Wide-swing cascode mirror of the 10 uA bench current
    * - arccap_sequencer
      - SystemVerilog, placed and routed
-     - Coarse SAR, residue sampling and fine SAR
+     - Coarse SAR, residue sampling, fine SAR and the fine-gain
+       calibration
 
 3. Pins
 =======
@@ -112,23 +116,31 @@ The pins of the IP are listed below. Logic levels are those of the supply.
      - Asynchronous reset, active low
    * - START
      - in
-     - Starts a conversion at a rising clock edge while the IP is idle
+     - Starts a conversion at a rising clock edge while the IP is idle. A
+       START seen during a calibration is kept and served after it
    * - CAL
      - in
-     - Reserved for the fine-gain calibration, tie low
+     - Starts a fine-gain calibration at a rising clock edge while the IP
+       is idle. A calibration also runs once RST_N is released
    * - CODE[12:0]
      - out
      - Conversion result, held until the next conversion ends
    * - DONE
      - out
-     - Rises with a new CODE and falls at the next START
+     - Rises with a new CODE and falls at the next START. It stays low
+       through the calibration after reset
    * - OVER
      - out
      - Asserted with CODE when the fine code ends at 0 or 255 or the code
        leaves 0 to 8191
-   * - SPAN[7:0]
+   * - SPAN[10:0]
      - out
-     - Fine span for the fine-gain calibration, 128 until it is built
+     - Fine span S in eighths of a code, 1024 (128.0) until the first
+       calibration is accepted
+   * - CALERR
+     - out
+     - Asserted when a calibration is rejected (F1 or F2 at 0 or 255, or S
+       outside 120 to 136), which keeps the previous SPAN
    * - VDD, VSS
      - supply
      - 1.7 to 1.9 V
@@ -207,174 +219,408 @@ The corners of the sign-off are the following.
 5. Electrical characteristics
 =============================
 
-The figures below come from the CI run of d499979 (``signoff run
-signoff/arccap.toml``), at the three sign-off corners. "Extracted" marks a
-bench that holds the drawn residue amplifier, simulated from its extracted
-netlist with the other blocks as transistor schematics, and "schematic" a
-bench without it. Errors are magnitudes after two-point calibration at
-0 and 500 fF.
+The figures below come from the CI run of 2305e6a (``.ci/run`` on a clean
+clone, which runs ``signoff run`` on signoff/resamp.toml and
+signoff/arccap.toml), at the three sign-off corners, with every row of the
+specification and of the project. "Extracted" marks a bench that holds the
+drawn residue amplifier, simulated from its extracted netlist with the other
+blocks as transistor schematics, "schematic" a bench without it, and
+"model" the real-number model on block runs of the same netlists. Errors
+are magnitudes after two-point calibration at 0 and 500 fF. A row with
+samples gives the least and greatest sample. A row marked unmet stands in
+signoff/pending (section 13).
+
+.. results table: begin
+..
+   Generated by make results (scripts/results_table.py) from what the last signoff run of signoff/arccap.toml and signoff/resamp.toml wrote under build/signoff; not edited by hand.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 16 12 12 12
+   :widths: 34 12 14 16 8 8 8
 
-   * - Characteristic
+   * - Row
+     - Bench
      - From
      - Limit
      - tt
      - slow
      - fast
-   * - Calibrated error at 40 fF (fF)
+   * - error_40
+     - convert
      - extracted
-     - at most 0.2
-     - 0.047
-     - 0.052
-     - 0.030
-   * - Calibrated error at 250 fF (fF)
+     - at most 0.2 fF
+     - 0.03671
+     - 0.04806
+     - 0.03858
+   * - error_250
+     - convert
      - extracted
-     - at most 0.2
-     - 0.125
-     - 0.100
-     - 0.034
-   * - Calibrated error at 480 fF (fF)
+     - at most 0.2 fF
+     - 0.04172
+     - 0
+     - 0.03445
+   * - error_480
+     - convert
      - extracted
-     - at most 0.2
-     - 0.060
-     - 0.076
-     - 0.019
-   * - Calibrated error at 208.6 and 258.5 fF (fF)
+     - at most 0.2 fF
+     - 0.06007
+     - 0.02403
+     - 0.04961
+   * - conversion_time
+     - convert
      - extracted
-     - at most 0.2
-     - 0.060, 0.135
-     -
-     -
-   * - Calibrated error at 46.45 Cu, trial 32 saturating (fF)
-     - extracted
-     - at most 0.2
-     - 0.076
-     - 0.076
-     - 0.001
-   * - Margin of 0 and 500 fF inside the code range (fF)
-     - extracted
-     - at least 2
-     - 15.1
-     - 17.7
-     - 12.8
-   * - Gain (codes per fF)
-     - extracted
-     -
-     - 11.99
-     - 9.99
-     - 14.51
-   * - Conversion time at 1 MHz (us)
-     - extracted
-     - at most 24
+     - at most 24 us
      - 18.5
      - 18.5
      - 18.5
-   * - Amplifier phase margin, amplification (deg)
+   * - power
+     - convert
      - extracted
-     - at least 55
-     - 88.1
-     - 88.8
-     - 88.1
-   * - Amplifier phase margin, reset (deg)
-     - extracted
-     - at least 45
-     - 70.0
-     - 63.3
-     - 68.4
-   * - Settling to 1 mV after 0.8 V (us)
-     - extracted
-     - at most 1.8
-     - 1.39
-     - 1.33
-     - 1.39
-   * - Bias start-up after a 10 us supply ramp (us)
-     - extracted
-     - at most 20
-     - 0.00
-     - 0.51
-     - 0.00
-   * - Op-amp gain (dB)
-     - extracted
-     - at least 74
-     - 77.9
-     - 77.9
-     - 75.0
-   * - Op-amp unity-gain frequency (MHz)
-     - extracted
-     - at least 50
-     - 58.9
-     - 125.2
-     - 50.9
-   * - Op-amp output swing, high and low (V)
-     - extracted
-     - at least 1.45, at most 0.3
-     - 1.435, 0.287
-     - 1.383, 0.243
-     - 1.497, 0.324
-   * - Charge leaked in 6 us, RES at a rail (fF)
-     - extracted
-     - at most 0.05
+     - at most 0.65 mW
+     - 0.4674
      -
      -
-     - 0.0015
-   * - Slowest plate or EXC edge (ns)
+   * - function_typical
+     - convert
      - extracted
-     - at most 5
-     - 1.82
-     - 2.37
-     - 1.52
-   * - Comparator decision for 1 mV (ns)
+     - at most 0.2 fF
+     - 0.06007
+     -
+     -
+   * - function_range
+     - convert
+     - extracted
+     - at least 2 fF
+     - 16.02
+     - 18.82
+     - 13.5
+   * - amp_phase_margin
+     - amp_loop
+     - extracted
+     - at least 55 deg
+     - 88.44
+     - 88.92
+     - 88.61
+   * - amp_reset_stability
+     - amp_loop
+     - extracted
+     - at least 45 deg
+     - 74.15
+     - 67.81
+     - 68.55
+   * - bias_startup
+     - startup
+     - extracted
+     - at most 20 us
+     - 0
+     - 0
+     - 0
+   * - amp_settling
+     - amp_step
+     - extracted
+     - at most 1.8 us
+     - 0.8614
+     - 0.7271
+     - 1.006
+   * - noise (85 C)
+     - noise
+     - extracted
+     - at most 0.15 fF rms
+     - 0.1023
+     - 0.1045
+     - 0.09867
+   * - model_inl (12 samples)
+     - model
+     - model
+     - at most 0.4 fF
+     - 0.1109 to 0.2069
+     - 0.1358 to 0.2561
+     - 0.1196 to 0.2143
+   * - model_enob (12 samples)
+     - model
+     - model
+     - at least 9.3 bits
+     - 10.13 to 10.51
+     - 10.11 to 10.73
+     - 9.907 to 10.43
+   * - model_enob_stretch (12 samples, stretch)
+     - model
+     - model
+     - at least 9.8 bits
+     - 10.13 to 10.51
+     - 10.11 to 10.73
+     - 9.907 to 10.43
+   * - model_agreement
+     - agree
+     - extracted and model
+     - at most 0.15 fF
+     - 0.08343
+     - 0
+     - 0.0689
+   * - sequencer_bench
+     - sequencer
+     - RTL and model
+     - at most 0
+     - 0
+     -
+     -
+   * - sequencer_reset
+     - reset
+     - RTL
+     - at most 0
+     - 0
+     -
+     -
+   * - flow_violations
+     - flow
+     - routed
+     - at most 0
+     - 0
+     -
+     -
+   * - slack_setup_slow
+     - flow
+     - routed
+     - at least 0 ns
+     - 45.81
+     -
+     -
+   * - slack_hold_slow
+     - flow
+     - routed
+     - at least 0 ns
+     - 0.8364
+     -
+     -
+   * - slack_setup_fast
+     - flow
+     - routed
+     - at least 0 ns
+     - 48.56
+     -
+     -
+   * - slack_hold_fast
+     - flow
+     - routed
+     - at least 0 ns
+     - 0.247
+     -
+     -
+   * - mismatch_error (project, 4 samples)
+     - convert_mismatch
+     - extracted
+     - at most 0.4 fF
+     - 0.03004 to 0.2086
+     -
+     -
+   * - fine_span_trim (project, 12 samples)
+     - model
+     - model
+     - 127.5 to 128.5 codes
+     - 127.8 to 128.2
+     - 127.7 to 128.1
+     - 127.6 to 128
+   * - model_span (project, 12 samples)
+     - model
+     - model
+     - at most 0.5 codes
+     - 0.01684 to 0.3809
+     - 0.01774 to 0.383
+     - 0.009815 to 0.3247
+   * - comparator_offset (project, 30 samples, mean and 3 sigma)
+     - comparator_offset
      - schematic
-     - at most 20
-     - 1.13
-     - 1.59
-     - 0.97
+     - within ±55 mV
+     - -12.13 to 15.24
+     -
+     -
+   * - opamp_gain (project)
+     - opamp
+     - extracted
+     - at least 74 dB
+     - 77.92
+     - 77.89
+     - 74.97
+   * - opamp_unity_gain (project)
+     - opamp
+     - extracted
+     - at least 50 MHz
+     - 58.93
+     - 123.1
+     - 50.76
+   * - opamp_saturation (project)
+     - opamp
+     - schematic copy
+     - at least 100 mV
+     - 122.7
+     - 106.6
+     - 134.1
+   * - opamp_offset (project, 30 samples)
+     - opamp_offset
+     - extracted
+     - within ±20 mV
+     - -2.364 to 2.782
+     -
+     -
+   * - reset_leakage (project)
+     - leakage
+     - extracted
+     - at most 0.05 fF
+     -
+     -
+     - 0.001818
+   * - opamp_swing_high (project, unmet)
+     - opamp_swing
+     - extracted
+     - at least 1.45 V
+     - 1.434
+     - 1.384
+     - 1.496
+   * - opamp_swing_low (project)
+     - opamp_swing
+     - extracted
+     - at most 0.3 V
+     - 0.2573
+     - 0.2167
+     - 0.2909
+   * - noise_target (project, 85 C)
+     - noise
+     - extracted
+     - at most 0.12 fF rms
+     - 0.1023
+     - 0.1045
+     - 0.09867
+   * - reset_margin (project)
+     - amp_loop
+     - extracted
+     - at least 55 deg
+     - 74.15
+     - 67.81
+     - 68.55
+   * - amp_step_size (project)
+     - amp_step
+     - extracted
+     - at least 0.8 V
+     - 0.8427
+     - 0.8517
+     - 0.8279
+   * - reset_settling (project)
+     - amp_reset
+     - extracted
+     - at most 0.02 fF
+     - 4.085e-05
+     - 2.438e-05
+     - 0.0001172
+   * - band_208 (project)
+     - convert
+     - extracted
+     - at most 0.2 fF
+     - 0.02333
+     -
+     -
+   * - band_258 (project)
+     - convert
+     - extracted
+     - at most 0.2 fF
+     - 0.03179
+     -
+     -
+   * - saturation_recovery (project)
+     - convert
+     - extracted
+     - at most 0.2 fF
+     - 0.007318
+     - 0.0245
+     - 0.001094
+   * - boundary_396_2 (project)
+     - boundary
+     - extracted
+     - at most 0.2 fF
+     -
+     - 0.02459
+     -
+   * - boundary_397_3 (project)
+     - boundary
+     - extracted
+     - at most 0.2 fF
+     -
+     - 0.02327
+     -
+   * - boundary_398_0 (project)
+     - boundary
+     - extracted
+     - at most 0.2 fF
+     -
+     - 0.02243
+     -
+   * - boundary_399_1 (project)
+     - boundary
+     - extracted
+     - at most 0.2 fF
+     -
+     - 0.02111
+     -
+   * - back_to_back (project)
+     - back_to_back
+     - extracted
+     - at most 1 codes
+     -
+     - 0
+     -
+   * - plate_edges (project)
+     - arrays
+     - extracted
+     - at most 5 ns
+     - 1.813
+     - 2.367
+     - 1.514
+   * - comparator_decision (project)
+     - comparator
+     - schematic
+     - at most 20 ns
+     - 1.133
+     - 1.592
+     - 0.975
+   * - comparator_sense_high (project)
+     - comparator
+     - schematic
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - comparator_sense_low (project)
+     - comparator
+     - schematic
+     - at least 1
+     - 1
+     - 1
+     - 1
+   * - resamp_phase_margin (project)
+     - resamp_margin
+     - extracted
+     - at least 55 deg
+     - 88.44
+     - 88.92
+     - 88.61
+
+.. results table: end
 
 The op-amp's output swing misses its budget of the architecture at the top
-at tt and slow and at the bottom at fast. The RES window of 0.475 to 1.325 V
-that the converter uses at slow lies inside it, and section 13 gives the
-attempts.
+at tt and slow. The RES window of 0.475 to 1.325 V that the converter uses
+at slow lies inside it, and section 13 gives the attempts. The saturation
+margin is read on a schematic copy of the op-amp beside the drawn one,
+because the extracted netlist renumbers its devices.
 
 6. Mismatch
 ===========
 
 Mismatch runs use fixed seeds with the kit's mismatch models, at tt for
-the transistor rows and at every corner for the model. The transistor
-rows and their spread are given below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 16 14 14 16
-
-   * - Characteristic
-     - From
-     - Samples
-     - Limit
-     - Least to greatest
-   * - Calibrated error of 40, 250 and 480 fF, one converter's own
-       conversions (fF)
-     - extracted
-     - 4
-     - at most 0.4
-     - 0.067 to 0.130
-   * - Op-amp offset stored by the reset (mV)
-     - extracted
-     - 30
-     - within 20
-     - -1.97 to 2.96
-   * - Comparator offset, mean and 3 sigma (mV)
-     - schematic
-     - 30
-     - within 55
-     - -12.1 to 15.2
-
-The mismatch bench runs at ngspice's default tolerance to save CI time, so
-each of its figures carries up to two codes (0.17 fF) of time-step error
-against its 0.4 fF limit (section 8 gives the tolerance of the converter
-bench). The model's linearity under mismatch is in section 8.
+the transistor rows and at every corner for the model. The converter's own
+calibrated error (row ``mismatch_error``) comes from one converter's
+conversions of 0, 40, 250, 480 and 500 fF, run as processes that share one
+netlist and seed, at ``reltol=3e-5`` as the converter bench. The op-amp
+offset stored by the reset and the comparator offset are rows of their own.
+The model's linearity and fine span under mismatch are in section 8.
 
 7. Conversion timing
 ====================
@@ -394,15 +640,13 @@ the table below.
      - Action
    * - 0
      - reset
-     - RST holds the op-amp in unity gain across C2 with MIL adding Miller
-       capacitance. SMP is open, EXC and OFS low, coarse plates and HALF
-       high, fine code 128.
+     - RST holds the op-amp in unity gain across C2, with the reset Miller
+       plates switched in. SMP is open, EXC and OFS low, coarse plates and
+       HALF high, fine code 128.
    * - 1
      - excite
      - RST opens on the rising edge. On the falling edge EXC and OFS rise,
-       MIL falls, the MSB trial falls and SMP closes. MIL switches only
-       internal op-amp nodes, so it falls with EXC rather than 100 ns after
-       RST.
+       MIL falls, the MSB trial falls and SMP closes.
    * - 2 to 7
      - coarse
      - Compare at each rising edge, keep or drop the trial and set the next
@@ -418,63 +662,97 @@ the table below.
      - done
      - CODE and OVER are registered and DONE rises.
 
-The figure below shows one conversion of a 250 fF sensor at tt on the
-transistor schematic (benches/convert_one.sp, drawn by ``make plot``).
+With START held high the next conversion starts one cycle after DONE, so
+its reset lasts 2 us, with the plates returning 0.5 us after RST closes and
+MIL rising with them. The reset Miller plates follow RST as well as MIL, so
+the reset loop keeps its margin in that half cycle. Row ``back_to_back``
+converts 500 fF twice in a row at slow, where the first conversion leaves
+the largest residue, and row ``reset_settling`` bounds the charge that the
+short reset leaves on SENSE after a conversion that ended at either rail.
+
+The fine-gain calibration runs once RST_N is released and whenever CAL is
+taken while the IP is idle. It runs 64 pairs of 24 cycles with EXC and OFS
+held low and the coarse code at 0, then a division of 20 cycles, 1557
+cycles (1.56 ms at 1 MHz) in all. Each pair follows one reset, so the
+op-amp noise frozen on SENSE cancels in the pair's difference. The pairs
+step the three single coarse units that can move with EXC low in turn
+(CALUP in 22 pairs, CALDN and B[0] in 21 each), as given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Cycle of the pair
+     - CALUP pair
+     - CALDN or B[0] pair
+   * - 0
+     - reset
+     - reset
+   * - 1.5
+     - HALF falls, SMP closes (F1 near 64)
+     - HALF falls and CALUP rises, SMP closes (F1 near 192)
+   * - 3.5 to 11
+     - SMP opens, fine search of F1
+     - SMP opens, fine search of F1
+   * - 12.5
+     - CALUP rises, SMP closes, F back at 128 (F2 near 192)
+     - CALDN or B[0] falls, SMP closes, F back at 128 (F2 near 64)
+   * - 14.5 to 22
+     - SMP opens, fine search of F2
+     - SMP opens, fine search of F2
+   * - 23
+     - RST closes, F2 − F1 is added
+     - RST closes, F1 − F2 is added
+
+SPAN is the sum of the 64 differences in eighths of a code, and every later
+code is N = 128·D + 128 + 128·(F − 128)/S, rounded, from a reciprocal of
+SPAN made once by the division. The code is ready in the same cycle as
+without the calibration. The transistor benches build the sequencer with
+its calibration after reset off, because 1.56 ms does not fit a transistor
+run, so their codes are N = 128·D + F (SPAN at 128.0), and the calibration
+is judged on the model (section 8).
+
+The figure below shows one conversion of a 250 fF sensor at tt, with the
+residue amplifier extracted (benches/convert_one.sp, drawn by
+``make plot``).
 
 .. image:: conversion_250ff.png
 
 The sequencer is placed and routed by the kit's OpenROAD flow for
-sky130hd (``python3 scripts/flow.py``, 295 cells with 51 flip-flops
-and the kit's clock gate for CMPCLK, 3339 um2 of cells). Its timing with a 5 %
-derate is given below. The kit has no Liberty at 1.7 or 1.9 V, so slow is
-timed at ss, 1.6 V, -40 C and fast at ff, 1.95 V, -40 C. The data outputs
-must be valid 450 ns before the next clock edge of either polarity, and CMP
-may arrive up to 100 ns after CMPCLK rises.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure (routed)
-     - Limit
-     - slow
-     - fast
-   * - Worst setup slack (ns)
-     - at least 0
-     - 46.02
-     - 48.72
-   * - Worst hold slack (ns)
-     - at least 0
-     - 0.88
-     - 0.29
-   * - Routing, antenna and DRC violations
-     - 0
-     - 0
-     -
+sky130hd (``python3 scripts/flow.py``, 1422 cells with 133 flip-flops
+and the kit's clock gate for CMPCLK, 14398 um2 of cells). Its slack with a
+5 % derate is in section 5. The kit has no Liberty at 1.7 or 1.9 V, so slow
+is timed at ss, 1.6 V, -40 C and fast at ff, 1.95 V, -40 C. The data
+outputs must be valid 450 ns before the next clock edge of either polarity,
+and CMP may arrive up to 100 ns after CMPCLK rises.
 
 The self-checking testbench around the model (benches/sequencer_tb.sv)
-converts 62 sensor values on the design parameters and 200 on a skewed
-parameter set through the whole schedule, with START held across DONE and
-pulsed during a conversion, at 18 and 22 cycles a conversion. It found
-0 failures. The reset testbench found
-0 outputs unknown after reset.
+converts sensor values on the design parameters and on a skewed parameter
+set through the whole schedule, with START held across DONE and pulsed
+during a conversion, at 18 and 22 cycles a conversion. It checks every
+kind of calibration pair, SPAN from all 64 pairs, the code at spans above
+and below 128, a rejected calibration, a START kept through a calibration
+and CAL run again. The reset testbench counts outputs left unknown through
+a calibration and two conversions.
 
 8. Transfer and linearity
 =========================
 
 The linearity over the whole range comes from the real-number model
 (model/arccap_model.sv) around the sequencer's RTL. The model balances the
-charge at SENSE from the charge that each coarse control line moves in a
-block run of the bridge, divides it by C2 as seen through the virtual
-ground with the sensor's load, settles RES with the measured time constant
-and slew, adds the op-amp offset, the reset step and the comparator offset,
-and resolves the held residue with the fine CDAC's measured bit steps at
-TOP. Its input-referred noise is drawn once a conversion from a seeded
-source. Every parameter comes from block runs at the same corner and
-sample (benches/model_arrays.sp, model_amplifier.sp, model_settling.sp and
+charge at SENSE from the charge that each coarse control line and
+calibration unit moves in a block run of the bridge, divides it by C2 as
+seen through the virtual ground with the sensor's load, settles RES with
+the measured time constant and slew, adds the op-amp offset, the reset step
+and the comparator offset, and resolves the held residue with the fine
+CDAC's measured bit steps at TOP. Its input-referred noise is drawn at
+each reset and at each sampling from a seeded source. Every parameter
+comes from block runs at the same corner and sample
+(benches/model_arrays.sp, model_amplifier.sp, model_settling.sp and
 model_comparator.sp, run by scripts/model_parameters.py on the extracted
 amplifier and the other blocks' schematics). The parameters at each corner
-without mismatch, from the agreement bench's block runs, are given below.
+without mismatch, from the agreement bench's block runs of the CI run, are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -488,73 +766,53 @@ without mismatch, from the agreement bench's block runs, are given below.
      - -153.8
      - -174.3
      - -134.0
+   * - Unit charge of CALUP, CALDN and B[0] (fC)
+     - 19.22
+     - 21.79
+     - 16.76
    * - C2 through the virtual ground, 0 and 500 fF sensor (fF)
      - 43.17, 43.24
      - 51.75, 51.81
      - 35.83, 35.92
-   * - Fine span (codes per Cu, 128 by design)
-     - 126.5
-     - 126.4
-     - 126.3
+   * - Fine span before calibration (codes per Cu, 128 by design)
+     - 127.97
+     - 127.85
+     - 127.80
    * - Settling time constant (ns) and slew (V/us)
-     - 110.6, 20.5
-     - 94.4, 24.5
-     - 123.9, 18.3
+     - 123.8, 24.7
+     - 103.1, 29.6
+     - 141.2, 22.0
    * - Op-amp offset and reset step (mV)
-     - 1.17, 36.23
-     - 0.93, 39.72
-     - 1.73, 27.55
+     - 1.19, 0.44
+     - 0.94, 5.39
+     - 1.76, -5.90
    * - Comparator offset (mV)
      - 2.03
      - 1.72
      - 2.34
-   * - Input-referred noise at the corner's temperature (fF rms)
-     - 0.125
-     - 0.085
-     - 0.143
+   * - Noise frozen at reset and at sampling, corner temperature (fF rms)
+     - 0.085, 0.033
+     - 0.068, 0.030
+     - 0.093, 0.033
 
-The model bench converts 16 times each at 0 and 500 fF for the two-point
-calibration and then a ramp of 2001 points over 0 to 500 fF, once with its
-noise on and once with it off, for 12 mismatch samples at each corner. INL
-is the largest calibrated error with the noise off, and ENOB is
-log2(500 fF / (sqrt(12) · rms error)) with the noise on. The table gives
-the least and greatest of the 12 samples.
+The fine span is set in two steps. The residue is 1.1 % short of VDD/4 per
+coarse unit (finite op-amp gain at a noise gain near 60, and the plate
+parasitic across C2), so the attenuation array has 257 units instead of
+the 251 that the capacitance on TOP alone calls for, which puts the span
+within 0.5 codes of 128 at every corner and sample (row
+``fine_span_trim``). The calibration then measures the span on the chip
+(row ``model_span``, its distance from 128 after the calibration). What
+remains after it is the mismatch of the three calibration units against the
+mean coarse unit, about 0.1 codes rms, and the noise of the pairs, 0.05 to
+0.1 codes rms.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 14 18 18 18
-
-   * - Figure (model)
-     - Limit
-     - tt
-     - slow
-     - fast
-   * - INL, noise off (fF)
-     - at most 0.4
-     - 0.186 to 0.338
-     - 0.232 to 0.386
-     - 0.189 to 0.271
-   * - ENOB, noise on (bits)
-     - at least 9.3 (9.8 stretch)
-     - 9.60 to 10.06
-     - 9.71 to 10.35
-     - 9.51 to 9.86
-   * - ENOB, noise off (bits)
-     -
-     - 10.04 to 11.30
-     - 9.95 to 10.75
-     - 10.40 to 11.07
-   * - Fine span (codes per Cu)
-     -
-     - 126.4 to 126.8
-     - 126.3 to 126.7
-     - 126.3 to 126.7
-
-With the noise off the ENOB is set by the quantisation, the scale error of
-the fine span against 128 codes per Cu and the coarse units' mismatch. The
-noise costs the rest. The stretch ENOB of 9.8 bits is missed by part of
-the samples at every corner, and most often at fast, where the noise is
-largest.
+The model bench runs the calibration after reset, converts 16 times each
+at 0 and 500 fF for the two-point calibration and then a ramp of 2001
+points over 0 to 500 fF, once with its noise on and once with it off, for
+12 mismatch samples at each corner. INL is the largest calibrated error
+with the noise off, and ENOB is log2(500 fF / (sqrt(12) · rms error)) with
+the noise on. Both ramps calibrate the span from the same noisy pairs, as
+the chip always does.
 
 The transfer curve of the first sample of each corner is shown below. Both
 plots are drawn by ``make model-plots`` (scripts/plot_model.py) from the
@@ -563,35 +821,14 @@ codes files of the model runs of the CI run above.
 .. image:: model_transfer.png
 
 The calibrated error of every sample, noise off, lies in the bands below.
-The sawtooth of one coarse unit's period comes from the fine span's scale
-error, and the steps between groups from the coarse units' mismatch.
+The steps between coarse groups come from the coarse units' mismatch.
 
 .. image:: model_inl.png
 
-The model and the transistors agree as follows at 250 fF (agreement bench,
-noise off, each side calibrated on its own 0 and 500 fF conversions). Each
-reading is quantised to a code, 0.083 fF at tt.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Reading of 250 fF (fF)
-     - tt
-     - slow
-     - fast
-   * - Transistors, extracted amplifier
-     - 250.125
-     - 250.100
-     - 250.034
-   * - Model
-     - 250.000
-     - 250.100
-     - 250.069
-   * - Gap (limit 0.15)
-     - 0.125
-     - 0.000
-     - 0.034
+The agreement bench compares the model with the transistors at 250 fF (row
+``model_agreement``), each side calibrated on its own 0 and 500 fF
+conversions with the noise off. The transistor runs have no fine-gain
+calibration, so the model runs without it there too.
 
 The model slews RES at one rate both ways. The extracted amplifier leaves
 the high rail more slowly than that, so the model is optimistic for a
@@ -599,11 +836,10 @@ coarse decision taken just after a trial that rails RES high. Such a
 decision is right wherever the new target lies above VREF, and the fine
 range absorbs a wrong one of under 0.5 Cu.
 
-The converter bench and the agreement bench run each conversion at
-``reltol=3e-5``. At ngspice's default tolerance the 0 fF code at tt lands
-two codes away from the code that 3e-5 and 1e-5 agree on, which would move
-every calibrated error by up to 0.17 fF, and at 5e-5 the 40 fF code at slow
-is still one code off.
+The converter benches run each conversion at ``reltol=3e-5``. At ngspice's
+default tolerance the 0 fF code at tt lands two codes away from the code
+that 3e-5 and 1e-5 agree on, which would move every calibrated error by up
+to 0.17 fF, and at 5e-5 the 40 fF code at slow is still one code off.
 
 9. Noise
 ========
@@ -613,7 +849,10 @@ transient, so the noise is an estimate from .noise and is stated as such.
 The noise bench takes the reset phase on SENSE, the amplification phase at
 TOP, the reference's 1 kohm on 20 pF sampled twice, and the comparator's
 integration noise from a transient, and refers each to the input through
-C2. The terms at 85 C, the worst temperature, are given below (extracted
+C2. In reset six Miller plates lower the op-amp's bandwidth and a 7.5 kohm
+resistor sits between the T-switch and SENSE, which narrows the noise that
+is frozen on SENSE when RST opens. The terms at 85 C, the worst
+temperature, are given below (noise bench of the CI run, extracted
 amplifier).
 
 .. list-table::
@@ -625,13 +864,13 @@ amplifier).
      - slow
      - fast
    * - Op-amp and switch noise frozen at reset
-     - 0.133
-     - 0.119
-     - 0.138
+     - 0.093
+     - 0.094
+     - 0.091
    * - Amplification phase, sampled on TOP
-     - 0.028
+     - 0.027
      - 0.030
-     - 0.025
+     - 0.024
    * - Comparator
      - 0.009
      - 0.011
@@ -640,10 +879,10 @@ amplifier).
      - 0.031
      - 0.032
      - 0.029
-   * - Total (limit 0.15)
-     - 0.140
-     - 0.128
-     - 0.143
+   * - Total (limit 0.15, project target 0.12)
+     - 0.102
+     - 0.104
+     - 0.099
 
 The model takes the same estimate at the corner's own temperature (section 8),
 so slow is judged at -40 C and tt at 27 C.
@@ -666,49 +905,55 @@ OpenSTA propagates it).
      - Power
      - From
    * - Analog supply and bias
-     - 0.466 mW
+     - 0.467 mW
      - extracted
    * - Sequencer
-     - 11.9 uW
+     - 35.5 uW
      - routed
    * - Total (limit 0.65 mW)
-     - 0.477 mW
+     - 0.503 mW
      -
 
-The architecture's budget of 0.5 mW is met as well.
+The sequencer's share grew from 11.9 uW with the fine-gain calibration's
+registers, divider and multiplier.
+
+The architecture's budget of 0.5 mW is exceeded by 3 uW, while the
+specification's 0.65 mW is met.
 
 11. Corner crossings
 ====================
 
 Each block's shortest bench was also run at five crossings of process,
 supply and temperature outside CI (``make crossings``, doc/crossings.rst),
-with the residue amplifier extracted. Every row that this run covers holds
-there, and the conversion set reads 250 fF within 0.10 fF after
+with the residue amplifier extracted. Every row of the specification holds
+there, and the conversion set reads 250 fF within 0.05 fF after
 calibration at each crossing. Two budgets of the architecture are missed at
-crossings. The op-amp's unity-gain frequency is 49.0 MHz at ff, 1.7 V, 85 C
-and 45.2 MHz at ff, 1.9 V, 85 C with resistors and capacitors high, against
-50 MHz, while the settling it serves stays within 1.48 us. The output swing
-misses at the 1.7 V and 85 C crossings as it does at the sign-off corners.
+crossings. The op-amp's unity-gain frequency is 49.2 MHz at ff, 1.7 V,
+85 C and 45.3 MHz at ff, 1.9 V, 85 C with resistors and capacitors high,
+against 50 MHz, while the settling it serves stays within 1.02 us. The top
+of the output swing misses at the 1.7 V crossings as it does at the
+sign-off corners.
 
 12. Layout
 ==========
 
 The residue amplifier is drawn by layout/arccap_resamp.tcl in Magic
-(330 x 78 um, ``make layout``), with C2 inside its ring of dummies, the
-Miller and filter capacitors, and the transistor groups in their guard
-rings. It passes DRC in Magic and KLayout and LVS in netgen, and every
-bench that holds it simulates its extracted netlist (capacitance only).
-The sequencer is placed and routed by the kit's OpenROAD flow
-(``python3 scripts/flow.py``).
+(448 x 82 um, ``make layout``), with C2 inside its ring of dummies, the
+Miller, reset and filter capacitors, the poly resistors, and the transistor
+groups in their guard rings. It passes DRC in Magic and KLayout and LVS in
+netgen, and every bench that holds it simulates its extracted netlist
+(capacitance only). ``make extracted`` writes the same kind of netlist for
+the main command. The sequencer is placed and routed by the kit's OpenROAD
+flow (``python3 scripts/flow.py``).
 
 .. image:: resamp_layout.png
 
 13. Open rows
 =============
 
-The rows below stay open. All but the stretch row, which gates nothing,
-are listed in signoff/pending, which CI prints. Each has three recorded
-attempts or a stated reason.
+The rows below stay open. Every one is listed in signoff/pending, which CI
+prints. The stretch ENOB of 9.8 bits is met by every sample at every corner
+(9.91 bits at least, at fast).
 
 .. list-table::
    :header-rows: 1
@@ -718,22 +963,20 @@ attempts or a stated reason.
      - Figure
      - Reason
    * - opamp_swing_high (budget of the architecture)
-     - 1.435 V at tt and 1.383 V at slow, against 1.45 V
-     - Unmet after three recorded attempts (doc/attempts). The RES window
-       of 0.475 to 1.325 V at slow lies inside the swing.
-   * - opamp_swing_low (budget of the architecture)
-     - 0.324 V at fast, against 0.3 V (met at tt and slow)
-     - Unmet after three recorded attempts. A lower VBNC would take the
-       output sink below its 100 mV saturation margin at slow.
+     - 1.434 V at tt and 1.384 V at slow, against 1.45 V
+     - Unmet after the attempts recorded in doc/attempts. Each raised the
+       top at slow by 24 to 47 mV of the 68 mV needed and took the gain at
+       fast below 74 dB. The RES window of 0.475 to 1.325 V at slow lies
+       inside the swing.
    * - Op-amp unity-gain frequency at two hot ff crossings
-     - 49.0 and 45.2 MHz, against 50 MHz
+     - 49.2 and 45.3 MHz, against 50 MHz
      - Outside CI (doc/crossings.rst). The settling it serves is met there.
-   * - model_enob_stretch (stretch)
-     - 9.51 bits at fast, against 9.8
-     - A stretch row, printed and gating nothing. The noise estimate at
-       85 C sets it.
    * - mim_unit_extraction
      - 0.553 fF for each 2.1 um unit
      - tool: Magic's extraction of the kit's MIM unit adds a plate-to-plate
-       capacitance that the device model already holds, so the schematic
-       bridge carries the same estimate for each unit.
+       capacitance, about 0.47 fF of which the capm plate would shield in
+       silicon, so the schematic bridge carries the same estimate for each
+       unit until it is drawn from C2's unit cell.
+   * - differential_mode, i2c_readout
+     -
+     - Later modes of the specification, not built.

@@ -287,8 +287,8 @@ run in the last column.
        1e-5. Each conversion runs as its own process to keep CI within
        its time.
      - Rows ``error_40`` to ``error_480``, ``band_208``, ``band_258``,
-       ``saturation_recovery`` and ``model_agreement``. The mismatch bench
-       stays at the default tolerance, as the design failures record.
+       ``saturation_recovery``, ``model_agreement`` and, since finding V8,
+       ``mismatch_error``.
 
 5. Findings of the built converter's review
 ===========================================

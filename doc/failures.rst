@@ -282,8 +282,9 @@ The sequencer, its co-simulation and the converter benches failed as follows.
      - The converter bench and the agreement bench run at
        ``reltol=3e-5``, which costs about 1.75 times the CPU of the default
        (154 s against 88 s for one conversion at tt). The mismatch bench
-       stays at the default tolerance for CI time, so its figures carry up
-       to two codes of this error against their 0.4 fF limit.
+       stayed at the default tolerance for CI time until finding V8 of the
+       design review moved the mismatch and crossing conversions to
+       ``reltol=3e-5`` as well.
    * - CI took 1744 s, and the flow bench ran out of its 10 minutes.
      - Eight sign-off jobs, each with up to five ngspice runs, loaded the
        8 cores 31 deep, and the decision-band cases repeated the 0 and

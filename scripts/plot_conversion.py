@@ -39,7 +39,7 @@ def main():
     upper.set_ylabel("V")
     upper.set_ylim(-0.1, 1.9)
     upper.legend(loc="upper right", ncol=4, fontsize=8)
-    upper.set_title("250 fF conversion at tt, transistor schematic (benches/convert_one.sp)", fontsize=9)
+    upper.set_title("250 fF conversion at tt, residue amplifier extracted (benches/convert_one.sp)", fontsize=9)
     lower.plot(time_us, waves["CMPCLK"], linewidth=0.8, label="CMPCLK")
     lower.plot(time_us, waves["SMP"] * 0.5, linewidth=0.8, label="SMP / 2")
     lower.set_xlabel("time (us)")
