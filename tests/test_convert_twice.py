@@ -13,7 +13,7 @@ import convert_figures  # noqa: E402
 import convert_run  # noqa: E402
 import convert_twice as ct  # noqa: E402
 
-CASE = pathlib.Path(__file__).resolve().parent / "cases" / "convert_twice_slow.log"
+CASE = pathlib.Path(__file__).resolve().parent / "cases" / "convert_twice_slow.txt"
 
 
 def entry(code, offset=927.446, over=0):
