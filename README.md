@@ -146,7 +146,9 @@ three of them at once in about a minute. The converter bench runs its
 eight conversions as eight ngspice processes at once. The whole of CI
 (`.ci/run` on a clean clone with an empty HOME: set-up, `make check`, the
 layout and both sign-off runs with their planted faults) took 1357 s
-(22.6 min) on 8 cores.
+(22.6 min) on 8 cores. A second run, on a clean clone of 5d77e1b, which
+changed only documents, a plot title and a test file's name, wrote the same
+values.csv for both configurations in 1203 s (20.1 min).
 
 The figure below shows one conversion of a 250 fF sensor at tt, with the
 residue amplifier extracted (benches/convert_one.sp, drawn by `make plot`).
