@@ -5,7 +5,8 @@
 `timescale 1ns/1ps
 
 module arccap_bank #(
-    parameter int N = 5
+    parameter int N                  = 5,
+    parameter bit CALIBRATE_AT_RESET = 1'b0
 ) (
     input  logic [N+3:0]                            bank_in,
     output logic [41*N*1/8 - 41*N*0/8 - 1:0]        bank_out_0,
@@ -36,9 +37,10 @@ module arccap_bank #(
     assign {bank_out_0, bank_out_1, bank_out_2, bank_out_3,
             bank_out_4, bank_out_5, bank_out_6, bank_out_7} = lines;
 
-    // The transistor benches convert within microseconds of reset and cannot
-    // wait 1.56 ms for the fine-gain calibration, so these sequencers skip it
-    // and keep SPAN at 128.0, which gives CODE = 128 D + F.
+    // The transistor conversions cannot wait 1.56 ms for the fine-gain
+    // calibration, so their sequencers skip it and keep SPAN at 128.0, which
+    // gives CODE = 128 D + F. The calibration pair bench builds the bank with
+    // the calibration on and stops after a few pairs.
     for (genvar k = 0; k < N; k++) begin : converter
         logic        rst, mil, exc, half, calup, caldn, smp, cmpclk, calerr, done, over;
         logic [6:0]  t;
@@ -47,7 +49,7 @@ module arccap_bank #(
         logic [10:0] span;
         logic [12:0] code;
 
-        arccap_sequencer #(.CALIBRATE_AT_RESET(1'b0)) sequencer (
+        arccap_sequencer #(.CALIBRATE_AT_RESET(CALIBRATE_AT_RESET)) sequencer (
             .CLK(clock), .RST_N(reset_n), .START(start), .CAL(calibrate),
             .CMP(bank_in[N-1-k]),
             .RST(rst), .MIL(mil), .EXC(exc), .T(t), .B(b), .HALF(half),
