@@ -137,12 +137,18 @@ def report(sensor, corner, results):
     setting = CORNERS[corner]
     zero, value, full = (results[label] for label in ("zero", "sensor", "full"))
     reading = reading_ff(value["code"], zero["code"], full["code"])
+    missing = [name for name in convert_run.TIMING if name not in value]
+    if missing:
+        raise convert_run.ConversionError(f"the conversion printed no {', '.join(missing)}")
     flags = "  OVER" if value["over"] else ""
     return [
         f"sensor      = {sensor:g} fF at {corner} ({setting['process']}, {setting['vdd']} V,"
         f" {setting['temp']} C), transistors, residue amplifier extracted",
         f"code        = {int(value['code'])}{flags}",
+        f"done        = {int(value['done'])}",
         f"over        = {int(value['over'])}",
+        f"time        = {value['conversion_us']:.2f} us from START to DONE",
+        f"power       = {value['power_mw']:.3f} mW from the supply, bias current included",
         f"calibration = codes {int(zero['code'])} at 0 fF and {int(full['code'])} at"
         f" {FULL_SCALE_FF:g} fF, same corner",
         f"capacitance = {reading:.2f} fF (two-point calibration at {corner})",

@@ -40,7 +40,7 @@ def stand_in(codes, overs=(), calls=None):
         if calls is not None:
             calls.append(folder)
         return {"sensor_ff": sensor, "code": codes[sensor], "over": int(sensor in overs),
-                "done": 1, "offset_uv": 1172.76}
+                "done": 1, "offset_uv": 1172.76, "conversion_us": 18.5, "power_mw": 0.4674}
     return simulate
 
 
@@ -154,7 +154,8 @@ def test_three_conversions_at_the_corner(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(convert_run, "simulate", stand_in(CODES_TT, calls=calls))
     assert tc.main(["--sensor", "250", "--corner", "tt"]) == 0
     out = capsys.readouterr().out
-    assert "code        = 3178\n" in out and "over        = 0\n" in out
+    assert "code        = 3178\n" in out and "over        = 0\n" in out and "done        = 1\n" in out
+    assert "time        = 18.50 us" in out and "power       = 0.467 mW" in out
     assert "capacitance = 249.96 fF" in out
     assert "residue amplifier extracted" in out and "at tt (tt, 1.8 V, 27 C)" in out
     assert sorted(folder.name for folder in calls) == ["sensor_full", "sensor_sensor", "sensor_zero"]
@@ -209,6 +210,20 @@ def test_failed_conversion_fails(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(convert_run, "simulate", failing)
     assert tc.main([]) == 1
     assert "ngspice exited" in capsys.readouterr().err
+
+
+def test_conversion_without_timing_fails(monkeypatch, capsys, tmp_path):
+    def untimed(folder):
+        figures = stand_in(CODES_TT)(folder)
+        del figures["power_mw"]
+        return figures
+
+    monkeypatch.setenv("SPICE_USERINIT_DIR", "unset")
+    monkeypatch.setattr(tc, "ROOT", tmp_path)
+    netlists(tmp_path)
+    monkeypatch.setattr(convert_run, "simulate", untimed)
+    assert tc.main([]) == 1
+    assert "printed no power_mw" in capsys.readouterr().err
 
 
 def test_run_folder_holds_the_deck_includes(tmp_path):
