@@ -26,20 +26,22 @@ import convert_run
 SETS = {
     "convert": {"0": 0, "40": 40, "208": 208.6, "250": 250, "258": 258.5,
                 "recover": "46.45*cu_cell", "480": 480, "500": 500},
-    "boundary": {"0": 0, "396_2": 396.2, "397_3": 397.3, "398_0": 398.0, "399_1": 399.1,
-                 "500": 500},
+    "boundary": {"0": 0, "393_2": 393.2, "396_2": 396.2, "397_3": 397.3, "398_0": 398.0,
+                 "399_1": 399.1, "402_1": 402.1, "500": 500},
 }
 
 # The slow corner's boundary from 31 to 32 coarse units lies at 397.65 fF with
 # the extracted amplifier (codes 4156 and 4167 at 397.3 and 398.4 fF, with
-# 188 and 5182 at 0 and 500 fF). The four values sit 0.35 and 1.45 fF to each
-# side, so they still straddle it if the reset step moves it by 1 fF.
+# 188 and 5182 at 0 and 500 fF). The six values sit 0.35, 1.45 and 4.45 fF to
+# each side, so they still straddle it if the reset step moves it by 1 fF, and
+# the outer pair reaches a third of a unit into each coarse code.
 
 # conversion that gives conversion_us and power_mw
 TIMED = {"convert": "250", "boundary": None}
 
 # conversions whose worst calibrated error is error_max_ff
-WORST_OF = {"convert": ("40", "250", "480"), "boundary": ("396_2", "397_3", "398_0", "399_1")}
+WORST_OF = {"convert": ("40", "250", "480"),
+            "boundary": ("393_2", "396_2", "397_3", "398_0", "399_1", "402_1")}
 
 # equal draws agree to well under 1 uV; one device of another draw moves it by mV
 OFFSET_AGREEMENT_UV = 5.0

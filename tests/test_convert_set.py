@@ -181,15 +181,15 @@ def test_boundary_set_in_both_orders(bench_env, monkeypatch, capsys, errors, wor
     assert figures["error_max_ff"] == figures[f"error_{worst}_ff"]
     assert figures["error_max_ff"] == pytest.approx(3 / gain(), abs=0.05)
     assert figures["signed_398_0_ff"] * errors["398_0"] > 0
-    assert figures["error_396_2_ff"] < 0.05 and figures["error_399_1_ff"] < 0.05
+    assert figures["error_393_2_ff"] < 0.05 and figures["error_402_1_ff"] < 0.05
     assert "conversion_us" not in figures
     assert (bench_env / "sensor_399_1" / "sensor.spice").read_text() == ".param sensor = 399.1f\n"
 
 
 def test_boundary_values_straddle_397_65_ff():
     values = [cs.SETS["boundary"][label] for label in cs.WORST_OF["boundary"]]
-    assert sum(value < 397.65 for value in values) == sum(value > 397.65 for value in values) == 2
-    assert all(abs(value - 397.65) <= 2 for value in values)
+    assert sum(value < 397.65 for value in values) == sum(value > 397.65 for value in values) == 3
+    assert all(abs(value - 397.65) <= 5 for value in values)
 
 
 @pytest.mark.parametrize("text, count, expected", [("", 8, 8), ("3", 8, 3), ("20", 6, 6), ("1", 8, 1)])
