@@ -667,7 +667,7 @@ its reset lasts 2 us, with the plates returning 0.5 us after RST closes and
 MIL rising with them. The reset Miller plates follow RST as well as MIL, so
 the reset loop keeps its margin in that half cycle. Row ``back_to_back``
 converts 500 fF twice in a row at slow, where the first conversion leaves
-the largest residue, and row ``reset_settling`` bounds the charge that the
+the largest residue, and at fast, and row ``reset_settling`` bounds the charge that the
 short reset leaves on SENSE after a conversion that ended at either rail.
 
 The fine-gain calibration runs once RST_N is released and whenever CAL is
