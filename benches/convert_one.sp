@@ -4,14 +4,16 @@
 * =============================================================================
 
 * The run folder holds header.spice (models, corner, seed), cells.spice (the
-* leaf netlists), sensor.spice (.param sensor) and the one-converter
-* sequencer image, so that a calibration set can run as separate processes
-* that share one mismatch draw.
+* leaf netlists), sensor.spice (.param sensor), sequencer.spice (the bank's
+* d_cosim model and start_at) and the one-converter sequencer image, so that
+* a calibration set can run as separate processes that share one mismatch
+* draw. START rises at start_at, 2 us, or 24 us after a loaded span.
 
 .option num_threads=1
 .include header.spice
 .include cells.spice
 .include sensor.spice
+.include sequencer.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/arccap_core.spice
 .include $ROOT/cells/arccap_wires.spice
@@ -29,7 +31,7 @@ cclk    clk          0      2p
 vreset  reset_source 0      pwl(0 0 1u 0 1.002u {vdd})
 rreset  reset_source rst_n  1k
 creset  rst_n        0      1p
-vstart  start_source 0      pwl(0 0 2u 0 2.002u {vdd} 3u {vdd} 3.002u 0)
+vstart  start_source 0      pwl(0 0 {start_at} 0 {start_at+2n} {vdd} {start_at+1u} {vdd} {start_at+1.002u} 0)
 rstart  start_source start  1k
 cstart  start        0      1p
 vcal    cal          0      0
@@ -46,7 +48,6 @@ abank [clk_d rst_n_d start_d cal_d
 + c8_one c7_one c6_one c5_one c4_one c3_one c2_one c1_one c0_one done_one
 + over_one
 + ] sequencer_bank
-.model sequencer_bank d_cosim simulation="ivlng" sim_args=["arccap_bank1.vvp"]
 
 * ---------------------------------------------------------------- converters
 
@@ -59,7 +60,7 @@ xu_one
 + over_one
 + cmp_one vdd_one 0 converter_unit cs={sensor}
 
-.tran 5n 22u
+.tran 5n {start_at+20u}
 
 .control
 set num_threads=1
@@ -70,11 +71,21 @@ save start vdd_one vsup_one#branch xu_one.sense xu_one.vref
 run
 wrdata waves.txt v(xu_one.sense) v(xu_one.xcore.res) v(xu_one.xcore.top) v(xu_one.vref) v(xu_one.a_cmpclk) v(xu_one.a_smp)
 
+* START edge, which every later reading follows
+let start_time = -1
+meas tran start_time when v(start)=0.8 rise=1
+if start_time < 0
+  echo "convert_one: no START edge"
+  quit 1
+end
+let read_time = start_time + 19.8u
+let reset_end = start_time + 1.4u
+
 * code, read after DONE
 let code = 0
 foreach bit 12 11 10 9 8 7 6 5 4 3 2 1 0
   let level = -1
-  meas tran level find v(xu_one.code{$bit}) at=21.8u
+  meas tran level find v(xu_one.code{$bit}) at=$&read_time
   if level < 0
     echo "convert_one: no level for code bit {$bit}"
     quit 1
@@ -83,8 +94,8 @@ foreach bit 12 11 10 9 8 7 6 5 4 3 2 1 0
 end
 let over = -1
 let done = -1
-meas tran over find v(xu_one.over_a) at=21.8u
-meas tran done find v(xu_one.done_a) at=21.8u
+meas tran over find v(xu_one.over_a) at=$&read_time
+meas tran done find v(xu_one.done_a) at=$&read_time
 if over < 0 or done < 0
   echo "convert_one: DONE or OVER was not read"
   quit 1
@@ -97,10 +108,10 @@ echo "converter_one_code = $&code"
 echo "converter_one_over = $&over"
 echo "converter_one_done = $&done"
 
-* op-amp offset held on SENSE at the end of reset, before RST opens at 3.5 us
+* op-amp offset held on SENSE at the end of reset, 0.1 us before RST opens
 let held = v(xu_one.sense) - v(xu_one.vref)
 let offset = -1
-meas tran offset find held at=3.4u
+meas tran offset find held at=$&reset_end
 if offset = -1
   echo "convert_one: no offset read at the end of reset"
   quit 1
@@ -109,12 +120,10 @@ let offset_uv = offset*1e6
 echo "converter_one_offset_uv = $&offset_uv"
 
 * time and supply power
-let start_time = -1
 let done_time = -1
-meas tran start_time when v(start)=0.8 rise=1
 meas tran done_time when v(xu_one.done_a)=0.8 rise=1
-if start_time < 0 or done_time < 0
-  echo "convert_one: no START or DONE edge"
+if done_time < 0
+  echo "convert_one: no DONE edge"
   quit 1
 end
 let conversion_us = (done_time - start_time)*1e6

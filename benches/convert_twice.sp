@@ -12,6 +12,7 @@
 .include header.spice
 .include cells.spice
 .include sensor.spice
+.include sequencer.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/arccap_core.spice
 .include $ROOT/cells/arccap_wires.spice
@@ -46,7 +47,6 @@ abank [clk_d rst_n_d start_d cal_d
 + c8_one c7_one c6_one c5_one c4_one c3_one c2_one c1_one c0_one done_one
 + over_one
 + ] sequencer_bank
-.model sequencer_bank d_cosim simulation="ivlng" sim_args=["arccap_bank1.vvp"]
 
 * ---------------------------------------------------------------- converter
 

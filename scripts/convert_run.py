@@ -14,6 +14,12 @@ DECK = ROOT / "benches" / "convert_one.sp"
 TWICE_DECK = ROOT / "benches" / "convert_twice.sp"
 BANK = ROOT / "build" / "sim" / "arccap_bank1.vvp"
 
+# A loaded span takes the sequencer's 20-cycle division after RST_N rises at
+# 1 us, so START waits until 24 us instead of 2 us.
+START_US = 2.0
+LOADED_START_US = 24.0
+SPAN_LOW, SPAN_HIGH = 960, 1088
+
 FIELDS = ("sensor_ff", "code", "over", "done", "offset_uv")
 TIMING = ("conversion_us", "power_mw")
 TWICE = ("residue_mv", "reset_drift_uv")
@@ -27,8 +33,27 @@ class ConversionError(Exception):
 
 # ---------------------------------------------------------------- run folder
 
-def prepare(folder, header_lines, cell_files, sensor):
-    """Write the three small includes that benches/convert_one.sp reads.
+def sequencer_lines(image, span=None):
+    """The d_cosim model of the sequencer bank, and when START may rise.
+
+    A span in eighths of a code is loaded through the sequencer's span
+    register after reset, in place of the 128.0 that the bank keeps.
+    """
+    arguments = [image]
+    start = START_US
+    if span is not None:
+        if isinstance(span, bool) or not isinstance(span, int) or not SPAN_LOW <= span <= SPAN_HIGH:
+            raise ConversionError(f"a loaded span must be a whole number of eighths within "
+                                  f"{SPAN_LOW} to {SPAN_HIGH}, not {span}")
+        arguments.append(f"+span={span}")
+        start = LOADED_START_US
+    listing = ", ".join(f'"{argument}"' for argument in arguments)
+    return [f".param start_at = {start:g}u",
+            f".model sequencer_bank d_cosim simulation=\"ivlng\" sim_args=[{listing}]"]
+
+
+def prepare(folder, header_lines, cell_files, sensor, image=BANK, span=None):
+    """Write the small includes that the converter decks read.
 
     The sensor is a number in fF, or a SPICE expression in farads that may
     use the deck's own parameters (cu_cell).
@@ -39,10 +64,12 @@ def prepare(folder, header_lines, cell_files, sensor):
     (folder / "cells.spice").write_text("".join(f".include {path}\n" for path in cell_files))
     value = f"{{{sensor}}}" if isinstance(sensor, str) else f"{sensor}f"
     (folder / "sensor.spice").write_text(f".param sensor = {value}\n")
-    bank = folder / BANK.name
-    if bank.is_symlink() or bank.exists():
-        bank.unlink()
-    bank.symlink_to(BANK)
+    image = pathlib.Path(image)
+    (folder / "sequencer.spice").write_text("\n".join(sequencer_lines(image.name, span)) + "\n")
+    link = folder / image.name
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(image)
     return folder
 
 

@@ -43,3 +43,29 @@ def test_timing_may_be_absent():
 def test_bad_timing_fails(text):
     with pytest.raises(convert_run.ConversionError):
         convert_run.read_converter(text)
+
+
+# ---------------------------------------------------------------- sequencer include
+
+def test_bank_keeps_its_span_by_default(tmp_path):
+    folder = convert_run.prepare(tmp_path / "run", ["* header"], [], 40)
+    assert (folder / "sequencer.spice").read_text() == (
+        ".param start_at = 2u\n"
+        '.model sequencer_bank d_cosim simulation="ivlng" sim_args=["arccap_bank1.vvp"]\n')
+    assert (folder / "arccap_bank1.vvp").resolve() == convert_run.BANK.resolve()
+
+
+def test_loaded_span_waits_for_the_division(tmp_path):
+    image = tmp_path / "other.vvp"
+    image.write_text("")
+    folder = convert_run.prepare(tmp_path / "run", ["* header"], [], 40, image=image, span=1026)
+    assert (folder / "sequencer.spice").read_text() == (
+        ".param start_at = 24u\n"
+        '.model sequencer_bank d_cosim simulation="ivlng" sim_args=["other.vvp", "+span=1026"]\n')
+    assert (folder / "other.vvp").is_symlink()
+
+
+@pytest.mark.parametrize("span", [959, 1089, 1026.0, "1026", True, -1024])
+def test_span_outside_the_window_or_not_whole_fails(tmp_path, span):
+    with pytest.raises(convert_run.ConversionError, match="loaded span"):
+        convert_run.prepare(tmp_path / "run", ["* header"], [], 40, span=span)
