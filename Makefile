@@ -12,7 +12,7 @@ LEAVES     := $(patsubst cells/%.sch,%,$(wildcard cells/*.sch))
 NETLISTS   := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 XSCHEMHOME := $(abspath $(BUILD)/xschem-home)
 SEQUENCER  := rtl/arccap_sequencer.sv benches/arccap_bank.sv
-BANKS      := $(BUILD)/sim/arccap_bank1.vvp
+BANKS      := $(BUILD)/sim/arccap_bank1.vvp $(BUILD)/sim/arccap_bank1_calibrating.vvp
 
 export PDK_ROOT
 export PATH := $(abspath $(VENV))/bin:$(PATH)
@@ -58,6 +58,11 @@ banks: $(BANKS)
 $(BUILD)/sim/arccap_bank1.vvp: $(SEQUENCER)
 	@mkdir -p $(BUILD)/sim
 	iverilog -g2012 -s arccap_bank -P arccap_bank.N=1 -o $@ $(SEQUENCER)
+
+# the same converter with the fine-gain calibration at reset, for the pair bench
+$(BUILD)/sim/arccap_bank1_calibrating.vvp: $(SEQUENCER)
+	@mkdir -p $(BUILD)/sim
+	iverilog -g2012 -s arccap_bank -P arccap_bank.N=1 -P arccap_bank.CALIBRATE_AT_RESET=1 -o $@ $(SEQUENCER)
 
 # ---------------------------------------------------------------- tests and sign-off
 

@@ -574,3 +574,10 @@ amplifier, 12 samples at each corner.
      - The next unit was assigned from a ``?:`` of enum constants, which
        Icarus takes as a plain vector that needs a cast.
      - A ``case`` on the unit.
+   * - A pair log whose CALUP held step was doubled still read 128.15
+       codes against 128.3 in the pair bench's test, and passed the check
+       against F2 − F1.
+     - The step per code is the chord of the pair's own two searches, which
+       takes the held levels in, so the span rests on the end levels.
+     - The check against F2 − F1 (two codes) is aimed at the end levels,
+       and its test moves an end level by 48 mV.

@@ -27,8 +27,9 @@ class ConversionError(Exception):
 
 # ---------------------------------------------------------------- run folder
 
-def prepare(folder, header_lines, cell_files, sensor):
-    """Write the three small includes that benches/convert_one.sp reads.
+def prepare(folder, header_lines, cell_files, sensor, bank=BANK):
+    """Write the three small includes that benches/convert_one.sp reads, and
+    link the sequencer image beside them.
 
     The sensor is a number in fF, or a SPICE expression in farads that may
     use the deck's own parameters (cu_cell).
@@ -39,10 +40,10 @@ def prepare(folder, header_lines, cell_files, sensor):
     (folder / "cells.spice").write_text("".join(f".include {path}\n" for path in cell_files))
     value = f"{{{sensor}}}" if isinstance(sensor, str) else f"{sensor}f"
     (folder / "sensor.spice").write_text(f".param sensor = {value}\n")
-    bank = folder / BANK.name
-    if bank.is_symlink() or bank.exists():
-        bank.unlink()
-    bank.symlink_to(BANK)
+    link = folder / pathlib.Path(bank).name
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(bank)
     return folder
 
 
