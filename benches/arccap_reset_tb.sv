@@ -18,6 +18,8 @@ module arccap_reset_tb;
     // -------------------------------------------------------------------------
 
     logic        clk = 1'b0, rst_n, start, cal, cmp;
+    logic        span_load = 1'b0;
+    logic [10:0] span_in   = 11'd0;
     logic        rst, mil, exc, half, calup, caldn, smp, cmpclk, calerr, done, over;
     logic [6:0]  t;
     logic [2:0]  b;
@@ -26,7 +28,8 @@ module arccap_reset_tb;
     logic [12:0] code;
 
     arccap_sequencer dut (
-        .CLK(clk), .RST_N(rst_n), .START(start), .CAL(cal), .CMP(cmp),
+        .CLK(clk), .RST_N(rst_n), .START(start), .CAL(cal),
+        .SPAN_LOAD(span_load), .SPAN_IN(span_in), .CMP(cmp),
         .RST(rst), .MIL(mil), .EXC(exc), .T(t), .B(b), .HALF(half),
         .CALUP(calup), .CALDN(caldn), .SMP(smp), .F(f), .CMPCLK(cmpclk),
         .CODE(code), .SPAN(span), .CALERR(calerr), .DONE(done), .OVER(over)

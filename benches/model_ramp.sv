@@ -17,7 +17,8 @@ module model_ramp #(
     real         sensor = 0.0;
 
     arccap_model #(.CALIBRATE_AT_RESET(CALIBRATE_AT_RESET)) converter (
-        .CLK(clk), .RST_N(rst_n), .START(start), .CAL(1'b0), .SENSOR_FF(sensor),
+        .CLK(clk), .RST_N(rst_n), .START(start), .CAL(1'b0),
+        .SPAN_LOAD(1'b0), .SPAN_IN(11'd0), .SENSOR_FF(sensor),
         .CODE(code), .SPAN(span), .CALERR(calerr), .DONE(done), .OVER(over)
     );
 

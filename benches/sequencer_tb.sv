@@ -25,6 +25,7 @@ module sequencer_tb;
     localparam int  PAIR_DECISIONS     = 16;
     localparam int  SPAN_LOW           = 960;
     localparam int  SPAN_HIGH          = 1088;
+    localparam int  DIVIDE_CYCLES      = 20;
 
     // units stepped in turn, starting with CALUP
     localparam int  CALUP_PAIR         = 0;
@@ -36,13 +37,16 @@ module sequencer_tb;
     // -------------------------------------------------------------------------
 
     logic        clk = 1'b0, rst_n, start = 1'b0, cal = 1'b0;
+    logic        span_load = 1'b0;
+    logic [10:0] span_in   = 11'd0;
     logic [12:0] code;
     logic [10:0] span;
     logic        calerr, done, over;
     real         sensor = 0.0;
 
     arccap_model #(.SETTLE_CYCLES(SETTLE_CYCLES)) converter (
-        .CLK(clk), .RST_N(rst_n), .START(start), .CAL(cal), .SENSOR_FF(sensor),
+        .CLK(clk), .RST_N(rst_n), .START(start), .CAL(cal),
+        .SPAN_LOAD(span_load), .SPAN_IN(span_in), .SENSOR_FF(sensor),
         .CODE(code), .SPAN(span), .CALERR(calerr), .DONE(done), .OVER(over)
     );
 
@@ -141,6 +145,9 @@ module sequencer_tb;
     bit done_was_high;
     int rises_at_open;
     int conversions = 0;
+
+    // plates and fine code of the last conversion at DONE
+    int last_coarse, last_fine;
 
     // called just after a falling edge; the next rising edge is the START edge
     task automatic open_window();
@@ -249,10 +256,12 @@ module sequencer_tb;
         check_schedule(label);
 
         // code against the plates, the fine code and the held top plate
-        coarse   = plate_code();
-        fine     = converter.f;
-        held     = converter.top_held;
-        searched = converter.fine_search(held);
+        coarse      = plate_code();
+        fine        = converter.f;
+        held        = converter.top_held;
+        last_coarse = coarse;
+        last_fine   = fine;
+        searched    = converter.fine_search(held);
         expect_that(thermometer(converter.t),
                     $sformatf("%s: T %b is not a thermometer code", label, converter.t));
         expect_that(converter.f === searched,
@@ -669,6 +678,191 @@ module sequencer_tb;
     endtask
 
     // -------------------------------------------------------------------------
+    // Span load
+    // -------------------------------------------------------------------------
+
+    int loads = 0;
+
+    // SPAN_LOAD for one cycle from a falling edge. SPAN_IN then changes, so
+    // a load served later must use the value captured at the edge.
+    task automatic pulse_load(input int value);
+        span_in   = 11'(value);
+        span_load = 1'b1;
+        @(negedge clk);
+        span_load = 1'b0;
+        span_in   = ~span_in;
+    endtask
+
+    // Called just after the falling edge ahead of the rising edge that serves
+    // the load. Checks SPAN and CALERR at that edge, that nothing moves
+    // through the division, and the reciprocal that it leaves. Returns just
+    // after the rising edge at which the sequencer falls idle, so a kept
+    // START or CAL begins on the next one.
+    task automatic watch_load(input string label, input int value, input bit expect_accept);
+        logic [10:0] previous_span;
+        logic [12:0] previous_code;
+        logic        previous_done;
+        int          reciprocal;
+
+        previous_span = span;
+        previous_code = code;
+        previous_done = done;
+        open_window();
+        @(posedge clk);
+        #1;
+        expect_that(span === (expect_accept ? value : previous_span) && calerr === !expect_accept,
+                    $sformatf("%s: SPAN %0d CALERR %b after loading %0d from SPAN %0d",
+                              label, span, calerr, value, previous_span));
+        if (expect_accept) begin
+            repeat (DIVIDE_CYCLES) @(posedge clk);
+            #1;
+        end
+        watching = 1'b0;
+        loads++;
+
+        compare_edges(label, "RST",    rst_log,    "");
+        compare_edges(label, "MIL",    mil_log,    "");
+        compare_edges(label, "EXC",    exc_log,    "");
+        compare_edges(label, "SMP",    smp_log,    "");
+        compare_edges(label, "HALF",   half_log,   "");
+        compare_edges(label, "CMPCLK", cmpclk_log, "");
+        compare_edges(label, "DONE",   done_log,   "");
+        compare_edges(label, "CALUP",  calup_log,  "");
+        compare_edges(label, "CALDN",  caldn_log,  "");
+        compare_edges(label, "B[0]",   b0_log,     "");
+        expect_that(code === previous_code && done === previous_done,
+                    $sformatf("%s: CODE %0d DONE %b, held %0d and %b before the load",
+                              label, code, done, previous_code, previous_done));
+        if (expect_accept) begin
+            reciprocal = (1 << 29) / value;
+            expect_that(converter.sequencer.reciprocal === 20'(reciprocal),
+                        $sformatf("%s: reciprocal %0d, 2^29 / %0d gives %0d",
+                                  label, converter.sequencer.reciprocal, value, reciprocal));
+        end
+        check_idle(label);
+    endtask
+
+    task automatic load(input string label, input int value, input bit expect_accept);
+        @(negedge clk);
+        #1;
+        fork
+            pulse_load(value);
+            watch_load(label, value, expect_accept);
+        join
+    endtask
+
+    // window ends, and spans above and below 128 that are not whole codes
+    int accepted_loads [] = '{1003, 1061, SPAN_LOW, SPAN_HIGH};
+    int rejected_loads [] = '{SPAN_LOW - 1, SPAN_HIGH + 1};
+    int start_delays   [] = '{0, 8};
+
+    task automatic load_suite();
+        int          result;
+        logic [10:0] kept;
+
+        foreach (accepted_loads[n]) begin
+            load($sformatf("load of %0d", accepted_loads[n]), accepted_loads[n], 1'b1);
+            convert_span_values();
+        end
+
+        // A load outside the window leaves the sequencer idle, so a START on
+        // the next edge converts at once with the kept span
+        kept = span;
+        foreach (rejected_loads[n]) begin
+            load($sformatf("load of %0d", rejected_loads[n]), rejected_loads[n], 1'b0);
+            convert(250.0, 1'b0, result);
+            expect_that(span === kept && calerr === 1'b1,
+                        $sformatf("conversion after a load of %0d: SPAN %0d CALERR %b, expected %0d and 1",
+                                  rejected_loads[n], span, calerr, kept));
+        end
+
+        // START with the load's edge, then START in the division, is kept and
+        // the conversion follows the division by one cycle
+        foreach (start_delays[n]) begin
+            sensor = 202.0 + 100.0 * n;
+            @(negedge clk);
+            #1;
+            fork
+                pulse_load(1013 + 27 * n);
+                watch_load($sformatf("load with START after %0d cycles", start_delays[n]),
+                           1013 + 27 * n, 1'b1);
+                begin
+                    repeat (start_delays[n]) @(negedge clk);
+                    start = 1'b1;
+                    @(negedge clk);
+                    start = 1'b0;
+                end
+            join
+            @(negedge clk);
+            #1 open_window();
+            finish_conversion(1'b0, 1'b0, result);
+        end
+
+        // a load in the coarse search waits for DONE and leaves that code
+        // alone, on a residue where the two spans give different codes
+        begin_conversion(202.0, 1'b0);
+        repeat (4) @(negedge clk);
+        pulse_load(1070);
+        finish_conversion(1'b0, 1'b0, result);
+        expect_that(code_bound(last_coarse, last_fine, 1070, 1'b1) < result,
+                    $sformatf("202.000 fF: plates %0d and fine code %0d give CODE %0d at SPAN 1070 too",
+                              last_coarse, last_fine, result));
+        watch_load("load during a conversion", 1070, 1'b1);
+        convert(202.0, 1'b0, result);
+
+        // a load in the pairs waits for the calibration and its division
+        fork
+            calibrate("calibration with a span load", 1'b1);
+            begin
+                repeat (100) @(negedge clk);
+                pulse_load(1050);
+            end
+        join
+        @(negedge clk);
+        #1 watch_load("load during a calibration", 1050, 1'b1);
+        convert_span_values();
+
+        // CAL with the load's edge: the calibration follows the division
+        @(negedge clk);
+        #1;
+        fork
+            pulse_load(1020);
+            watch_load("load with CAL", 1020, 1'b1);
+            begin
+                cal = 1'b1;
+                @(negedge clk);
+                cal = 1'b0;
+            end
+        join
+        @(negedge clk);
+        #1 watch_calibration("calibration after a span load", 1'b1);
+
+        // SPAN_LOAD held high across the release of RST_N loads once, in place
+        // of the calibration after reset; a second load or a calibration
+        // would hold off the conversions that follow
+        @(negedge clk);
+        rst_n     = 1'b0;
+        span_in   = 11'd1013;
+        span_load = 1'b1;
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        #1 check_idle("release with SPAN_LOAD high");
+        expect_that(span === 11'd1024 && calerr === 1'b0,
+                    $sformatf("release with SPAN_LOAD high: SPAN %0d CALERR %b, expected 1024 and 0",
+                              span, calerr));
+        watch_load("load at release", 1013, 1'b1);
+        @(negedge clk);
+        #1 open_window();
+        repeat (2 * PAIR_CYCLES) @(negedge clk);
+        watching  = 1'b0;
+        span_load = 1'b0;
+        expect_that({rst_log, half_log, smp_log, cmpclk_log, calup_log, done_log} == "",
+                    $sformatf("idle after a load at release: RST%s HALF%s SMP%s CMPCLK%s CALUP%s DONE%s",
+                              rst_log, half_log, smp_log, cmpclk_log, calup_log, done_log));
+        convert_span_values();
+    endtask
+
+    // -------------------------------------------------------------------------
     // Skewed parameters: ramp
     // -------------------------------------------------------------------------
 
@@ -715,6 +909,7 @@ module sequencer_tb;
         if (suite == "design") begin
             listed_suite();
             span_suite();
+            load_suite();
         end else
             skewed_suite();
 
@@ -724,6 +919,7 @@ module sequencer_tb;
                               pulses, conversions, calibrations, stray));
         $display("conversions = %0d", conversions);
         $display("calibrations = %0d", calibrations);
+        $display("loads = %0d", loads);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;

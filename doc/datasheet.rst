@@ -121,7 +121,15 @@ The pins of the IP are listed below. Logic levels are those of the supply.
    * - CAL
      - in
      - Starts a fine-gain calibration at a rising clock edge while the IP
-       is idle. A calibration also runs once RST_N is released
+       is idle. A calibration also runs once RST_N is released, unless a
+       span is loaded then
+   * - SPAN_LOAD
+     - in
+     - Loads SPAN_IN into SPAN on a rising edge, taken at a rising clock
+       edge and served once the IP is idle (section 7)
+   * - SPAN_IN[10:0]
+     - in
+     - Span to load, in eighths of a code
    * - CODE[12:0]
      - out
      - Conversion result, held until the next conversion ends
@@ -136,11 +144,12 @@ The pins of the IP are listed below. Logic levels are those of the supply.
    * - SPAN[10:0]
      - out
      - Fine span S in eighths of a code, 1024 (128.0) until the first
-       calibration is accepted
+       calibration or span load is accepted
    * - CALERR
      - out
      - Asserted when a calibration is rejected (F1 or F2 at 0 or 255, or S
-       outside 120 to 136), which keeps the previous SPAN
+       outside 120 to 136) or a loaded span lies outside 960 to 1088, which
+       keeps the previous SPAN
    * - VDD, VSS
      - supply
      - 1.7 to 1.9 V
@@ -712,6 +721,17 @@ its calibration after reset off, because 1.56 ms does not fit a transistor
 run, so their codes are N = 128·D + F (SPAN at 128.0), and the calibration
 is judged on the model (section 8).
 
+A span kept from an earlier calibration can be loaded instead of measured.
+A rising edge of SPAN_LOAD, taken at a rising clock edge, captures SPAN_IN.
+The load waits while a conversion, calibration or division runs and is
+served at the first rising edge at which the IP is idle, ahead of START and
+CAL, which then wait for it. A span from 960 to 1088 (120.0 to 136.0 codes)
+is written to SPAN, clears CALERR and starts the division of 20 cycles,
+after which every conversion uses it. A span outside that window leaves
+SPAN as it was and asserts CALERR, as a rejected calibration does. CODE and
+DONE do not change. SPAN_LOAD held high when RST_N is released is served at
+the first rising edge and takes the place of the calibration after reset.
+
 The figure below shows one conversion of a 250 fF sensor at tt, with the
 residue amplifier extracted (benches/convert_one.sp, drawn by
 ``make plot``).
@@ -732,7 +752,9 @@ set through the whole schedule, with START held across DONE and pulsed
 during a conversion, at 18 and 22 cycles a conversion. It checks every
 kind of calibration pair, SPAN from all 64 pairs, the code at spans above
 and below 128, a rejected calibration, a START kept through a calibration
-and CAL run again. The reset testbench counts outputs left unknown through
+and CAL run again. It loads spans at both ends of the window and on either
+side of 128, refuses 959 and 1089, and loads during a conversion, during a
+calibration, together with START and CAL, and at the release of RST_N. The reset testbench counts outputs left unknown through
 a calibration and two conversions.
 
 8. Transfer and linearity

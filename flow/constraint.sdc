@@ -30,7 +30,7 @@ set_timing_derate -late  1.05
 # the sequencer through interface buffers, because the bench's 1 kohm, 1 pF
 # drive gives 1.7 ns, past the 1.5 ns that the slow Liberty allows.
 set_input_transition $clock_slew [get_ports CLK]
-set_driving_cell -lib_cell $input_driver -pin X [get_ports {RST_N START CAL CMP}]
+set_driving_cell -lib_cell $input_driver -pin X [get_ports {RST_N START CAL SPAN_LOAD SPAN_IN[*] CMP}]
 
 # The comparator fires on CMPCLK and its latch holds CMP until the next
 # decision. The budget is five times the 20 ns decision limit, because a
@@ -38,12 +38,15 @@ set_driving_cell -lib_cell $input_driver -pin X [get_ports {RST_N START CAL CMP}
 set_input_delay -clock cmpclk -max $cmp_decision [get_ports CMP]
 set_input_delay -clock cmpclk -min 0.0           [get_ports CMP]
 
-# the bench moves START and CAL at the falling edge
-set_input_delay -clock clk -clock_fall -max 100.0 [get_ports {START CAL}]
-set_input_delay -clock clk -clock_fall -min 0.0   [get_ports {START CAL}]
+# the bench moves START, CAL and the span load at the falling edge
+set host_inputs [get_ports {START CAL SPAN_LOAD SPAN_IN[*]}]
 
-# RST_N is asynchronous and has no synchroniser. With START low, every
-# register holds its reset value through the release, so either edge is safe.
+set_input_delay -clock clk -clock_fall -max 100.0 $host_inputs
+set_input_delay -clock clk -clock_fall -min 0.0   $host_inputs
+
+# RST_N is asynchronous and has no synchroniser. With START and SPAN_LOAD
+# low, every register holds its reset value through the release, so either
+# edge is safe.
 set_false_path -from [get_ports RST_N]
 
 # ---------------------------------------------------------------- outputs

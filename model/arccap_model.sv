@@ -12,6 +12,8 @@ module arccap_model #(
     input  logic        RST_N,
     input  logic        START,
     input  logic        CAL,
+    input  logic        SPAN_LOAD,
+    input  logic [10:0] SPAN_IN,
     input  real         SENSOR_FF,
     output logic [12:0] CODE,
     output logic [10:0] SPAN,
@@ -33,7 +35,8 @@ module arccap_model #(
     arccap_sequencer #(
         .SETTLE_CYCLES(SETTLE_CYCLES), .CALIBRATE_AT_RESET(CALIBRATE_AT_RESET)
     ) sequencer (
-        .CLK(CLK), .RST_N(RST_N), .START(START), .CAL(CAL), .CMP(cmp),
+        .CLK(CLK), .RST_N(RST_N), .START(START), .CAL(CAL),
+        .SPAN_LOAD(SPAN_LOAD), .SPAN_IN(SPAN_IN), .CMP(cmp),
         .RST(rst), .MIL(mil), .EXC(exc), .T(t), .B(b), .HALF(half),
         .CALUP(calup), .CALDN(caldn), .SMP(smp), .F(f), .CMPCLK(cmpclk),
         .CODE(CODE), .SPAN(SPAN), .CALERR(CALERR), .DONE(DONE), .OVER(OVER)

@@ -14,6 +14,8 @@ module arccap_sequencer #(
     input  logic        RST_N,
     input  logic        START,
     input  logic        CAL,
+    input  logic        SPAN_LOAD,
+    input  logic [10:0] SPAN_IN,
     input  logic        CMP,
     output logic        RST,
     output logic        MIL,
@@ -82,7 +84,8 @@ module arccap_sequencer #(
     // would need a count that is not a power of two, and a divider. A
     // calibration with F1 or F2 at 0 or 255, or with S outside 120 to 136
     // codes, keeps the old SPAN and raises CALERR, which holds until a
-    // calibration is accepted or RST_N falls.
+    // calibration or a span load is accepted or RST_N falls. A span loaded
+    // through SPAN_IN is judged against the same window.
     localparam logic [10:0] SPAN_UNITY = 11'd1024;
     localparam logic [11:0] SPAN_LOW   = 12'd960;
     localparam logic [11:0] SPAN_HIGH  = 12'd1088;
@@ -180,12 +183,32 @@ module arccap_sequencer #(
     assign remainder_shifted = {remainder, 1'b0};
 
     // -------------------------------------------------------------------------
+    // Span load
+    // -------------------------------------------------------------------------
+
+    // SPAN_LOAD acts on its rising edge, so a level held high loads once. The
+    // level before the edge reads low through a reset, so SPAN_LOAD held high
+    // across the release of RST_N is a load at the first rising edge, which
+    // then takes the place of the calibration after reset.
+    logic        load_seen, load_pending;
+    logic [10:0] load_request;
+    logic        load_edge, load_wanted, load_inside;
+    logic [10:0] load_value;
+
+    assign load_edge   = SPAN_LOAD && !load_seen;
+    assign load_wanted = load_edge || load_pending;
+    assign load_value  = load_edge ? SPAN_IN : load_request;
+    assign load_inside = {1'b0, load_value} >= SPAN_LOW && {1'b0, load_value} <= SPAN_HIGH;
+
+    // -------------------------------------------------------------------------
     // Rising edge: mode, cycle count, reset switch, results
     // -------------------------------------------------------------------------
 
     // A START seen while calibrating is kept and served when the calibration
     // ends. START and CAL are otherwise sampled only while idle, and a
-    // calibration requested together with START runs first.
+    // calibration requested together with START runs first. A span load waits
+    // for the idle state and is then served ahead of both, keeping a START
+    // or CAL of its own edge for after its division.
     logic start_pending, calibrate_pending;
 
     always_ff @(posedge CLK or negedge RST_N) begin
@@ -207,10 +230,32 @@ module arccap_sequencer #(
             remainder         <= '0;
             start_pending     <= 1'b0;
             calibrate_pending <= CALIBRATE_AT_RESET;
+            load_seen         <= 1'b0;
+            load_pending      <= 1'b0;
+            load_request      <= SPAN_UNITY;
         end else begin
+            load_seen <= SPAN_LOAD;
+            if (load_edge) begin
+                load_pending <= 1'b1;
+                load_request <= SPAN_IN;
+            end
+
             case (mode)
                 IDLE: begin
-                    if (start_pending || (START && !CAL && !calibrate_pending)) begin
+                    if (load_wanted) begin
+                        load_pending      <= 1'b0;
+                        start_pending     <= start_pending || START;
+                        calibrate_pending <= CAL;
+                        if (load_inside) begin
+                            mode       <= DIVIDE;
+                            cycle      <= '0;
+                            SPAN       <= load_value;
+                            reciprocal <= '0;
+                            remainder  <= DIVIDEND_TOP;
+                            CALERR     <= 1'b0;
+                        end else
+                            CALERR <= 1'b1;
+                    end else if ((start_pending || (START && !CAL)) && !calibrate_pending) begin
                         mode          <= CONVERT;
                         cycle         <= '0;
                         DONE          <= 1'b0;
@@ -222,7 +267,7 @@ module arccap_sequencer #(
                         unit              <= CALUP_UNIT;
                         total             <= '0;
                         clipped           <= 1'b0;
-                        start_pending     <= START;
+                        start_pending     <= start_pending || START;
                         calibrate_pending <= 1'b0;
                     end
                 end

@@ -50,14 +50,16 @@ def bench_text(failures, listed=None, checks=100):
 
 # ---------------------------------------------------------------- clean RTL
 
-@pytest.mark.parametrize("suite, conversions, calibrations", [("design", 130, 15), ("skewed", 200, 1)])
+@pytest.mark.parametrize("suite, conversions, calibrations, loads",
+                         [("design", 208, 17, 12), ("skewed", 200, 1, 0)])
 @pytest.mark.parametrize("settle_cycles", [0, 1])
-def test_bench_passes(tmp_path, settle_cycles, suite, conversions, calibrations):
+def test_bench_passes(tmp_path, settle_cycles, suite, conversions, calibrations, loads):
     image = sequencer_bench.compile_bench(ROOT, tmp_path, settle_cycles)
     output = sequencer_bench.run_suite(ROOT, image, suite, tmp_path / "bench.log")
     assert sequencer_bench.read_failures(output) == 0, "\n".join(failed_lines(output))
     assert f"conversions = {conversions}" in output.splitlines()
     assert f"calibrations = {calibrations}" in output.splitlines()
+    assert f"loads = {loads}" in output.splitlines()
 
 
 def test_design_suite_spans_both_sides_of_128(tmp_path):
@@ -267,6 +269,43 @@ SCHEDULE_BUGS = {
         "assign fine_offset = {~F[7], F[6:0]};",
         "assign fine_offset = {F[7], ~F[6:0]};",
         "CODE"),
+    "span load taken on its level": (
+        "assign load_edge   = SPAN_LOAD && !load_seen;",
+        "assign load_edge   = SPAN_LOAD;",
+        "0.000 fF, SPAN 1013: no DONE within"),
+    "kept span load read from SPAN_IN when served": (
+        "assign load_value  = load_edge ? SPAN_IN : load_request;",
+        "assign load_value  = SPAN_IN;",
+        "load during a conversion: SPAN 977 CALERR 0 after loading 1070"),
+    "span load accepted below the window": (
+        "{1'b0, load_value} >= SPAN_LOW",
+        "{1'b0, load_value} >= SPAN_LOW - 1",
+        "load of 959: SPAN 959 CALERR 0"),
+    "span load rejected at the top of the window": (
+        "{1'b0, load_value} <= SPAN_HIGH",
+        "{1'b0, load_value} < SPAN_HIGH",
+        "load of 1088: SPAN 960 CALERR 1"),
+    "calibration after reset run after a load at release": (
+        "                        calibrate_pending <= CAL;\n",
+        "                        calibrate_pending <= CAL || calibrate_pending;\n",
+        "idle after a load at release"),
+    "START lost at the edge of a span load": (
+        "                        start_pending     <= start_pending || START;\n"
+        "                        calibrate_pending <= CAL;\n",
+        "                        calibrate_pending <= CAL;\n",
+        "202.000 fF, SPAN 1013: no DONE within"),
+    "CAL lost at the edge of a span load": (
+        "                        calibrate_pending <= CAL;\n",
+        "                        calibrate_pending <= 1'b0;\n",
+        "calibration after a span load: RST edges"),
+    "span load applied during a conversion": (
+        "                CONVERT: begin\n"
+        "                    if (cycle == FINE_LAST) begin",
+        "                CONVERT: begin\n"
+        "                    if (load_edge)\n"
+        "                        SPAN <= SPAN_IN;\n"
+        "                    if (cycle == FINE_LAST) begin",
+        "202.000 fF, SPAN 1070: CODE"),
 }
 
 
@@ -279,3 +318,61 @@ def test_schedule_bugs_are_caught(tmp_path, bug):
     output = sequencer_bench.run_suite(root, image, "design", tmp_path / "bench.log")
     assert sequencer_bench.read_failures(output) > 0
     assert any(words in line for line in failed_lines(output)), "\n".join(failed_lines(output))
+
+
+# ---------------------------------------------------------------- sequencer bank
+
+BANK_DECK = ROOT / "tests" / "cases" / "bank_span.sp"
+BANK_SOURCES = ["rtl/arccap_sequencer.sv", "benches/arccap_bank.sv"]
+BANK_ARGUMENTS = 'sim_args=["arccap_bank1.vvp" "+span=1088"]'
+
+
+def run_bank(folder, arguments):
+    """The bank deck with its own d_cosim arguments; exit status and output."""
+    image = folder / "arccap_bank1.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-s", "arccap_bank", "-P", "arccap_bank.N=1",
+                            "-o", str(image), *(str(ROOT / source) for source in BANK_SOURCES)],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stderr
+    text = BANK_DECK.read_text()
+    assert text.count(BANK_ARGUMENTS) == 1
+    (folder / BANK_DECK.name).write_text(text.replace(BANK_ARGUMENTS, arguments))
+    result = subprocess.run(["ngspice", "-b", BANK_DECK.name], cwd=folder,
+                            capture_output=True, text=True, timeout=120)
+    return result.returncode, result.stdout + result.stderr
+
+
+def bank_figures(output):
+    return dict(line.split(" = ") for line in output.splitlines() if line.startswith("bank_"))
+
+
+def test_bank_loads_given_span(tmp_path):
+    status, output = run_bank(tmp_path, BANK_ARGUMENTS)
+    assert status == 0, output
+    assert "arccap_bank: converter 0 loaded SPAN 1088" in output
+    figures = bank_figures(output)
+    assert figures["bank_code"] == "8" and figures["bank_over"] == "1"
+    assert float(figures["bank_done_us"]) == pytest.approx(41.5, abs=0.1)
+
+
+def test_bank_without_span_keeps_unity(tmp_path):
+    status, output = run_bank(tmp_path, 'sim_args=["arccap_bank1.vvp"]')
+    assert status == 0, output
+    assert "loaded SPAN" not in output
+    figures = bank_figures(output)
+    assert figures["bank_code"] == "0" and figures["bank_over"] == "1"
+    assert float(figures["bank_done_us"]) == pytest.approx(20.5, abs=0.1)
+
+
+@pytest.mark.parametrize("argument, words", [
+    ("+span=959", "holds SPAN 1024 CALERR 1 after loading 959"),
+    ("+span=1089", "holds SPAN 1024 CALERR 1 after loading 1089"),
+    ("+span=10x8", "+span=10x8 is not a span"),
+    ("+span=", "+span= is not a span"),
+    ("+span=4096", "+span=4096 does not fit SPAN_IN"),
+])
+def test_bank_stops_on_refused_span(tmp_path, argument, words):
+    status, output = run_bank(tmp_path, f'sim_args=["arccap_bank1.vvp" "{argument}"]')
+    assert status != 0
+    assert words in output
+    assert "bank_code" not in output
