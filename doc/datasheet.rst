@@ -739,8 +739,8 @@ residue amplifier extracted (benches/convert_one.sp, drawn by
 .. image:: conversion_250ff.png
 
 The sequencer is placed and routed by the kit's OpenROAD flow for
-sky130hd (``python3 scripts/flow.py``, 1422 cells with 133 flip-flops
-and the kit's clock gate for CMPCLK, 14398 um2 of cells). Its slack with a
+sky130hd (``python3 scripts/flow.py``, 1501 cells with 146 flip-flops
+and the kit's clock gate for CMPCLK, 15481 um2 of cells). Its slack with a
 5 % derate is in section 5. The kit has no Liberty at 1.7 or 1.9 V, so slow
 is timed at ss, 1.6 V, -40 C and fast at ff, 1.95 V, -40 C. The data
 outputs must be valid 450 ns before the next clock edge of either polarity,
