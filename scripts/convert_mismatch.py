@@ -17,6 +17,7 @@ code by up to two codes.
 
 import sys
 
+import convert_run
 import convert_set
 
 SENSORS_FF = (0, 40, 250, 480, 500)
@@ -33,7 +34,7 @@ def main(argv):
         print(f"convert_mismatch: sensor values are whole fF: {argv[1:]}", file=sys.stderr)
         return 1
     return convert_set.bench("convert_mismatch", {str(sensor): sensor for sensor in sensors},
-                             options=[convert_set.TOLERANCE])
+                             options=[convert_run.TOLERANCE])
 
 
 if __name__ == "__main__":

@@ -20,6 +20,11 @@ START_US = 2.0
 LOADED_START_US = 24.0
 SPAN_LOW, SPAN_HIGH = 960, 1088
 
+# At the default reltol of 1e-3 the 0 fF code at tt lands two codes (0.17 fF
+# after calibration) away from the code that 3e-5, 1e-5 and 1e-6 agree on, and
+# at 5e-5 the 40 fF code at slow still lands one code off.
+TOLERANCE = ".option reltol=3e-5"
+
 FIELDS = ("sensor_ff", "code", "over", "done", "offset_uv")
 TIMING = ("conversion_us", "power_mw")
 TWICE = ("residue_mv", "reset_drift_uv")

@@ -46,10 +46,6 @@ WORST_OF = {"convert": ("40", "250", "480"),
 # equal draws agree to well under 1 uV; one device of another draw moves it by mV
 OFFSET_AGREEMENT_UV = 5.0
 
-# At the default reltol of 1e-3 the 0 fF code at tt lands two codes (0.17 fF
-# after calibration) away from the code that 3e-5, 1e-5 and 1e-6 agree on, and
-# at 5e-5 the 40 fF code at slow still lands one code off.
-TOLERANCE = ".option reltol=3e-5"
 
 
 # ---------------------------------------------------------------- conversions
@@ -135,7 +131,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in SETS:
         print(f"convert_set: name one set of {', '.join(SETS)}", file=sys.stderr)
         return 1
-    return bench("convert_set", SETS[argv[1]], TIMED[argv[1]], [TOLERANCE], WORST_OF[argv[1]])
+    return bench("convert_set", SETS[argv[1]], TIMED[argv[1]], [convert_run.TOLERANCE], WORST_OF[argv[1]])
 
 
 if __name__ == "__main__":

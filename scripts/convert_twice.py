@@ -72,7 +72,7 @@ def main(argv):
         print(f"convert_twice: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        values = figures(*runs(folder, SENSOR_FF, [convert_set.TOLERANCE]))
+        values = figures(*runs(folder, SENSOR_FF, [convert_run.TOLERANCE]))
     except (convert_run.ConversionError, convert_figures.BenchLogError) as error:
         print(f"convert_twice: {error}", file=sys.stderr)
         return 1

@@ -49,7 +49,7 @@ def check_uncalibrated(text):
 def transistor_codes(folder):
     with ThreadPoolExecutor(len(SENSORS_FF)) as pool:
         runs = list(pool.map(lambda sensor: convert_set.convert(folder, f"{sensor:g}", sensor,
-                                                                 [convert_set.TOLERANCE]),
+                                                                 [convert_run.TOLERANCE]),
                              SENSORS_FF))
     for sensor, figures in zip(SENSORS_FF, runs):
         if figures["over"]:

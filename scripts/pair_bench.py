@@ -19,7 +19,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import convert_run
-import convert_set
 import model_bench
 import model_parameters
 
@@ -152,7 +151,7 @@ def model_spans(parameters):
 # ---------------------------------------------------------------- runs
 
 def transistor_run(folder):
-    header = [f".include {os.environ['SIGNOFF_HEADER']}", convert_set.TOLERANCE]
+    header = [f".include {os.environ['SIGNOFF_HEADER']}", convert_run.TOLERANCE]
     run_folder = convert_run.prepare(pathlib.Path(folder) / "pairs", header,
                                      [os.environ["SIGNOFF_NETLIST"]], SENSOR_FF, image=BANK)
     return convert_run.run_deck(run_folder, DECK)

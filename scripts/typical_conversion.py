@@ -11,7 +11,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import convert_run
-import convert_set
 
 ROOT = convert_run.ROOT
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
@@ -123,7 +122,7 @@ def convert(folder, corner, sensors):
     missing = [str(path) for path in leaves if not path.is_file()]
     if missing:
         raise convert_run.ConversionError(f"no netlist {', '.join(missing)}; run make")
-    lines = header(corner) + [convert_set.TOLERANCE]
+    lines = header(corner) + [convert_run.TOLERANCE]
 
     def one(label):
         run_folder = convert_run.prepare(folder / f"sensor_{label}", lines, leaves, sensors[label])

@@ -25,7 +25,7 @@ def test_arguments_become_labelled_sensors(monkeypatch):
     calls = captured_bench(monkeypatch)
     assert cm.main(["convert_mismatch.py", "0", "250", "500"]) == 0
     assert calls == [("convert_mismatch", {"0": 0, "250": 250, "500": 500}, None,
-                      (cm.convert_set.TOLERANCE,))]
+                      (cm.convert_run.TOLERANCE,))]
 
 
 def test_default_sensors(monkeypatch):
