@@ -93,7 +93,20 @@ def run_deck(folder, deck):
 
 def simulate(folder):
     """Run the single conversion in folder and return the converter's figures."""
-    return read_converter(run_deck(folder, DECK))
+    text = run_deck(folder, DECK)
+    check_load(pathlib.Path(folder) / "sequencer.spice", text)
+    return read_converter(text)
+
+
+def check_load(include, log_text):
+    """A span named in the run folder's sequencer include must have been loaded,
+    because a refused load leaves the bank's outputs frozen and ngspice exits 0."""
+    try:
+        named = re.search(r'"\+span=(\d+)"', pathlib.Path(include).read_text())
+    except FileNotFoundError:
+        raise ConversionError(f"no sequencer include {include}")
+    if named and f"loaded SPAN {named[1]}" not in log_text:
+        raise ConversionError(f"the sequencer never loaded SPAN {named[1]}")
 
 
 def simulate_twice(folder):

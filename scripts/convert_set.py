@@ -7,12 +7,14 @@
 The set is the argument. convert holds the specification's points (40, 250
 and 480 fF) and the review's cases (208.6 and 258.5 fF, and 46.45 coarse
 units, where trial 32 saturates the residue amplifier). boundary straddles
-the coarse boundary from 31 to 32 units of the slow corner. Each conversion
+the coarse boundary from 31 to 32 units of the slow corner, with the span
+of the corner's first calibration pairs loaded into the sequencer. Each conversion
 runs benches/convert_one.sp as its own ngspice process, all of a set at once
 unless CONVERT_WORKERS sets fewer, and the codes of 0 and 500 fF calibrate
 the others.
 """
 
+import math
 import os
 import pathlib
 import sys
@@ -20,6 +22,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import convert_figures
 import convert_run
+import pair_bench
 
 # label: sensor in fF, or a SPICE expression in farads (the deck's cu_cell is
 # the corner's coarse unit)
@@ -36,6 +39,12 @@ SETS = {
 # each side, so they still straddle it if the reset step moves it by 1 fF, and
 # the outer pair reaches a third of a unit into each coarse code.
 
+# Sets whose conversions load the span that the first calibration pairs of
+# the corner measure, as a chip's calibration would store it. A run without
+# noise resolves every pair to exactly 128 codes, so the span is read from
+# the held TOP levels.
+CALIBRATED = {"convert": False, "boundary": True}
+
 # conversion that gives conversion_us and power_mw
 TIMED = {"convert": "250", "boundary": None}
 
@@ -50,11 +59,19 @@ OFFSET_AGREEMENT_UV = 5.0
 
 # ---------------------------------------------------------------- conversions
 
-def convert(folder, label, sensor, options=()):
+def convert(folder, label, sensor, options=(), span=None):
     header = [f".include {os.environ['SIGNOFF_HEADER']}", *options]
     run_folder = convert_run.prepare(pathlib.Path(folder) / f"sensor_{label}", header,
-                                     [os.environ["SIGNOFF_NETLIST"]], sensor)
+                                     [os.environ["SIGNOFF_NETLIST"]], sensor, span=span)
     return convert_run.simulate(run_folder)
+
+
+def calibrate(folder):
+    """SPAN in eighths of a code, rounded as the sequencer rounds it, from the
+    transistor span of the first calibration pairs."""
+    pairs = pair_bench.transistor_figures(pair_bench.transistor_run(folder))
+    span = pairs["transistor_span_codes"]
+    return math.floor(8 * span + 0.5), span
 
 
 def workers(count):
@@ -67,9 +84,9 @@ def workers(count):
     return min(count, int(text))
 
 
-def run(folder, sensors, options=()):
+def run(folder, sensors, options=(), span=None):
     with ThreadPoolExecutor(workers(len(sensors))) as pool:
-        runs = pool.map(lambda label: convert(folder, label, sensors[label], options), sensors)
+        runs = pool.map(lambda label: convert(folder, label, sensors[label], options, span), sensors)
         return dict(zip(sensors, runs))
 
 
@@ -110,7 +127,7 @@ def figures(results, timed=None, worst_of=None):
 
 # ---------------------------------------------------------------- bench
 
-def bench(program, sensors, timed=None, options=(), worst_of=None):
+def bench(program, sensors, timed=None, options=(), worst_of=None, calibrated=False):
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -118,11 +135,16 @@ def bench(program, sensors, timed=None, options=(), worst_of=None):
         print(f"{program}: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        calibrated = figures(run(folder, sensors, options), timed, worst_of)
-    except (convert_run.ConversionError, convert_figures.BenchLogError) as error:
+        loaded = {}
+        span = None
+        if calibrated:
+            span, loaded["pair_span_codes"] = calibrate(folder)
+            loaded["loaded_span_eighths"] = span
+        values = {**figures(run(folder, sensors, options, span), timed, worst_of), **loaded}
+    except (convert_run.ConversionError, convert_figures.BenchLogError, pair_bench.PairError) as error:
         print(f"{program}: {error}", file=sys.stderr)
         return 1
-    for name, value in calibrated.items():
+    for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
 
@@ -131,7 +153,9 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in SETS:
         print(f"convert_set: name one set of {', '.join(SETS)}", file=sys.stderr)
         return 1
-    return bench("convert_set", SETS[argv[1]], TIMED[argv[1]], [convert_run.TOLERANCE], WORST_OF[argv[1]])
+    name = argv[1]
+    return bench("convert_set", SETS[name], TIMED[name], [convert_run.TOLERANCE], WORST_OF[name],
+                 CALIBRATED[name])
 
 
 if __name__ == "__main__":

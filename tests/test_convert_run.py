@@ -69,3 +69,23 @@ def test_loaded_span_waits_for_the_division(tmp_path):
 def test_span_outside_the_window_or_not_whole_fails(tmp_path, span):
     with pytest.raises(convert_run.ConversionError, match="loaded span"):
         convert_run.prepare(tmp_path / "run", ["* header"], [], 40, span=span)
+
+
+# ---------------------------------------------------------------- span load
+
+def test_named_span_must_be_loaded(tmp_path):
+    folder = convert_run.prepare(tmp_path / "run", ["* header"], [], 40, span=1025)
+    include = folder / "sequencer.spice"
+    convert_run.check_load(include, "arccap_bank: converter 0 loaded SPAN 1025\n")
+    with pytest.raises(convert_run.ConversionError, match="never loaded SPAN 1025"):
+        convert_run.check_load(include, "arccap_bank: converter 0 loaded SPAN 1024\n")
+
+
+def test_bank_span_needs_no_load(tmp_path):
+    folder = convert_run.prepare(tmp_path / "run", ["* header"], [], 40)
+    convert_run.check_load(folder / "sequencer.spice", "")
+
+
+def test_missing_sequencer_include_fails(tmp_path):
+    with pytest.raises(convert_run.ConversionError, match="no sequencer include"):
+        convert_run.check_load(tmp_path / "sequencer.spice", "")

@@ -51,8 +51,12 @@ def bench_env(monkeypatch, tmp_path):
     return tmp_path
 
 
-def run_set(monkeypatch, capsys, name, **faults):
+PAIRS = pathlib.Path(__file__).resolve().parent / "cases" / "pair_known.txt"
+
+
+def run_set(monkeypatch, capsys, name, pairs=PAIRS, **faults):
     monkeypatch.setattr(convert_run, "simulate", stand_in(**faults))
+    monkeypatch.setattr(cs.pair_bench, "transistor_run", lambda folder: pairs.read_text())
     status = cs.main(["convert_set.py", name])
     captured = capsys.readouterr()
     printed = dict(line.split(" = ") for line in captured.out.splitlines())
@@ -184,6 +188,29 @@ def test_boundary_set_in_both_orders(bench_env, monkeypatch, capsys, errors, wor
     assert figures["error_393_2_ff"] < 0.05 and figures["error_402_1_ff"] < 0.05
     assert "conversion_us" not in figures
     assert (bench_env / "sensor_399_1" / "sensor.spice").read_text() == ".param sensor = 399.1f\n"
+
+
+def test_boundary_set_loads_the_span_of_the_pairs(bench_env, monkeypatch, capsys):
+    status, figures, _ = run_set(monkeypatch, capsys, "boundary")
+    assert status == 0
+    # spans of 128.3, 127.9 and 128.2 codes give 1025.07 eighths
+    assert figures["pair_span_codes"] == pytest.approx(128.133, abs=1e-3)
+    assert figures["loaded_span_eighths"] == 1025
+    for label in cs.SETS["boundary"]:
+        include = (bench_env / f"sensor_{label}" / "sequencer.spice").read_text()
+        assert '"+span=1025"' in include and "start_at = 24u" in include
+
+
+def test_convert_set_keeps_the_bank_span(bench_env, monkeypatch, capsys):
+    status, figures, _ = run_set(monkeypatch, capsys, "convert")
+    assert status == 0 and "loaded_span_eighths" not in figures
+    assert "+span" not in (bench_env / "sensor_250" / "sequencer.spice").read_text()
+
+
+def test_boundary_set_fails_on_a_clipped_pair(bench_env, monkeypatch, capsys):
+    clipped = PAIRS.parent / "pair_clipped.txt"
+    status, _, error = run_set(monkeypatch, capsys, "boundary", pairs=clipped)
+    assert status == 1 and "clipped" in error
 
 
 def test_boundary_values_straddle_397_65_ff():
