@@ -716,10 +716,24 @@ step the three single coarse units that can move with EXC low in turn
 SPAN is the sum of the 64 differences in eighths of a code, and every later
 code is N = 128·D + 128 + 128·(F − 128)/S, rounded, from a reciprocal of
 SPAN made once by the division. The code is ready in the same cycle as
-without the calibration. The transistor benches build the sequencer with
-its calibration after reset off, because 1.56 ms does not fit a transistor
-run, so their codes are N = 128·D + F (SPAN at 128.0), and the calibration
-is judged on the model (section 8).
+without the calibration.
+
+A transistor run cannot afford the 1.56 ms of the whole calibration, so
+the pair bench (benches/calibration_pairs.sp, scripts/pair_bench.py) runs
+its first CALUP, CALDN and B[0] pairs on the transistors at 0 fF, at every
+corner, with the sequencer's own calibration after reset. A transient has
+no noise, so every pair resolves F2 − F1 to exactly 128 codes and the
+sequencer's own arithmetic would store 1024. The bench therefore reads
+each unit's span from the held TOP levels of the two halves of its pair,
+divided by TOP's step per code over the same pair, and compares the mean
+with the model's span of the same three units (rows
+``calibration_span_pairs`` and ``calibration_span_gap``). The boundary
+bench loads that span, rounded to eighths, through the span register
+before it converts, as a chip's calibration with its noise would store
+it. The other transistor benches build the sequencer with the calibration
+after reset off and keep SPAN at 128.0, so their codes are
+N = 128·D + F. The calibration over all 64 pairs, with noise, is judged on
+the model (section 8).
 
 A span kept from an earlier calibration can be loaded instead of measured.
 A rising edge of SPAN_LOAD, taken at a rising clock edge, captures SPAN_IN.
@@ -754,8 +768,9 @@ kind of calibration pair, SPAN from all 64 pairs, the code at spans above
 and below 128, a rejected calibration, a START kept through a calibration
 and CAL run again. It loads spans at both ends of the window and on either
 side of 128, refuses 959 and 1089, and loads during a conversion, during a
-calibration, together with START and CAL, and at the release of RST_N. The reset testbench counts outputs left unknown through
-a calibration and two conversions.
+calibration, together with START and CAL, and at the release of RST_N.
+The reset testbench counts outputs left unknown through a calibration and
+two conversions.
 
 8. Transfer and linearity
 =========================
@@ -930,16 +945,18 @@ OpenSTA propagates it).
      - 0.467 mW
      - extracted
    * - Sequencer
-     - 35.5 uW
+     - 42.1 uW
      - routed
    * - Total (limit 0.65 mW)
-     - 0.503 mW
+     - 0.509 mW
      -
 
 The sequencer's share grew from 11.9 uW with the fine-gain calibration's
-registers, divider and multiplier.
+registers, divider and multiplier (35.5 uW), and to 42.1 uW with the span
+register, whose inputs the report toggles as often as START although a
+host writes them once.
 
-The architecture's budget of 0.5 mW is exceeded by 3 uW, while the
+The architecture's budget of 0.5 mW is exceeded by 9 uW, while the
 specification's 0.65 mW is met.
 
 11. Corner crossings

@@ -320,8 +320,12 @@ run in the last column, and every row named is part of the CI run.
        on CAL from 64 pairs that step CALUP, CALDN and B[0] in turn, each
        pair after one reset so that the noise frozen at reset cancels, and
        applies it to every code as 128·(F − 128)/S.
-     - Rows ``boundary_396_2`` to ``boundary_399_1`` (four conversions
-       across the boundary from 31 to 32 units at slow, within 0.2 fF),
+     - Rows ``boundary_393_2`` to ``boundary_402_1`` (six conversions
+       across the boundary from 31 to 32 units at slow, with the span of
+       the corner's first transistor calibration pairs loaded through the
+       span register, within 0.2 fF), ``calibration_span_pairs`` and
+       ``calibration_span_gap`` (the first three pairs on transistors at
+       every corner, read from the held TOP levels, against the model),
        ``fine_span_trim`` (127.5 to 128.5 codes per Cu before the
        calibration), ``model_span`` (within 0.5 codes of 128 after it, with
        the model's noise on) and ``model_inl``, 12 samples at each corner.
@@ -368,7 +372,7 @@ run in the last column, and every row named is part of the CI run.
      - MIL's plates follow RST or MIL, and the reset settles to under
        0.0002 fF.
      - Rows ``back_to_back`` (two 500 fF conversions with START held at
-       slow, the second within one code of a single conversion) and
+       slow and fast, the second within one code of a single conversion) and
        ``reset_settling`` (at most 0.02 fF after the 2 us reset) at every
        corner.
    * - V6
@@ -403,7 +407,8 @@ run in the last column, and every row named is part of the CI run.
        disagreed between documents.
      - ``make SENSOR=... CORNER=...`` rejects bad input before simulating,
        converts 0 fF, the value and 500 fF at the corner with the residue
-       amplifier extracted from its layout, and reads the capacitance from
+       amplifier extracted from its layout, prints the code, DONE, OVER,
+       the conversion time and the power, and reads the capacitance from
        that corner's own calibration. ``make results`` writes the README's
        results table from the sign-off's own values.
      - tests/test_typical_conversion.py and tests/test_results_table.py.

@@ -34,7 +34,8 @@ cannot. The datasheet is doc/datasheet.rst.
                                                    VREF -> (-) ----> CMP
   IBIAS 10 uA -> arccap_bias -> VBN, VBNC
 
-  CLK, START, CAL -> arccap_sequencer -> RST MIL EXC T B HALF CALUP CALDN SMP F CMPCLK
+  CLK, START, CAL, SPAN_LOAD, SPAN_IN
+                  -> arccap_sequencer -> RST MIL EXC T B HALF CALUP CALDN SMP F CMPCLK
                                       -> CODE[12:0] SPAN[10:0] CALERR DONE OVER
 ```
 
@@ -214,9 +215,14 @@ The repository is laid out as follows.
 ## 5. Later work
 
 The fine-gain calibration runs in the sequencer after reset and on CAL
-(1.56 ms at 1 MHz) and is judged on the model. The transistor benches
-build the sequencer with it off, because a transistor run cannot afford
-its length, so their codes carry the trimmed span alone. The rest of the
+(1.56 ms at 1 MHz), and a host can load a stored span instead. Its 64
+pairs are judged on the model. On the transistors the pair bench runs the
+first three pairs at every corner, and the boundary bench loads the span
+that they measure, while the other transistor benches keep the trimmed
+span alone, because a transistor run cannot afford the whole calibration.
+The calibration and reset are hardened next (drift after one calibration,
+the sequencer's handshake and unit check, the sampling pedestal in the
+model). The rest of the
 core is drawn next (the bridge from C2's unit cell, the fine CDAC, the
 comparator and the bias, and SENSE shielded in the residue amplifier), and
 the converter's rows then run on the extracted core. The macro with its
