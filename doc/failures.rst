@@ -511,6 +511,15 @@ amplifier unless the schematic is named.
      - The main command simulates the residue amplifier from its own
        extraction (``make extracted``) and reads 249.96 fF.
 
+The boundary bench was also run once at slow without the fine-gain
+calibration, with SPAN at 128.0 (``signoff sim signoff/arccap.toml
+boundary --corner slow`` before the span load was added). The six values
+read within 0.028 fF (393.2 fF 0.028, 396.2 fF 0.025, 397.3 fF 0.023,
+398.0 fF 0.022, 399.1 fF 0.021 and 402.1 fF 0.018 fF, all low). With the
+span of the first three transistor pairs loaded, the run gave the same
+codes, because those pairs read 127.97 codes per unit at slow, which
+rounds to SPAN 1024, the value without the calibration.
+
 9. Sequencer calibration and model
 ==================================
 
