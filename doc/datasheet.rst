@@ -228,7 +228,7 @@ The corners of the sign-off are the following.
 5. Electrical characteristics
 =============================
 
-The figures below come from the CI run of 2305e6a (``.ci/run`` on a clean
+The figures below come from the CI run of 6b18dc3 (``.ci/run`` on a clean
 clone, which runs ``signoff run`` on signoff/resamp.toml and
 signoff/arccap.toml), at the three sign-off corners, with every row of the
 specification and of the project. "Extracted" marks a bench that holds the
@@ -391,28 +391,28 @@ signoff/pending (section 13).
      - flow
      - routed
      - at least 0 ns
-     - 45.81
+     - 46.1
      -
      -
    * - slack_hold_slow
      - flow
      - routed
      - at least 0 ns
-     - 0.8364
+     - 0.8596
      -
      -
    * - slack_setup_fast
      - flow
      - routed
      - at least 0 ns
-     - 48.56
+     - 48.67
      -
      -
    * - slack_hold_fast
      - flow
      - routed
      - at least 0 ns
-     - 0.247
+     - 0.2535
      -
      -
    * - mismatch_error (project, 4 samples)
@@ -436,6 +436,20 @@ signoff/pending (section 13).
      - 0.01684 to 0.3809
      - 0.01774 to 0.383
      - 0.009815 to 0.3247
+   * - calibration_span_gap (project)
+     - pairs
+     - extracted
+     - at most 1 codes
+     - 0.2414
+     - 0.1248
+     - 0.3671
+   * - calibration_span_pairs (project)
+     - pairs
+     - extracted
+     - 127.5 to 128.5 codes
+     - 128.2
+     - 128
+     - 128.2
    * - comparator_offset (project, 30 samples, mean and 3 sigma)
      - comparator_offset
      - schematic
@@ -541,6 +555,13 @@ signoff/pending (section 13).
      - 0.007318
      - 0.0245
      - 0.001094
+   * - boundary_393_2 (project)
+     - boundary
+     - extracted
+     - at most 0.2 fF
+     -
+     - 0.02819
+     -
    * - boundary_396_2 (project)
      - boundary
      - extracted
@@ -569,13 +590,20 @@ signoff/pending (section 13).
      -
      - 0.02111
      -
+   * - boundary_402_1 (project)
+     - boundary
+     - extracted
+     - at most 0.2 fF
+     -
+     - 0.0175
+     -
    * - back_to_back (project)
      - back_to_back
      - extracted
      - at most 1 codes
      -
      - 0
-     -
+     - 0
    * - plate_edges (project)
      - arrays
      - extracted
