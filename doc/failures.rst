@@ -510,6 +510,15 @@ amplifier unless the schematic is named.
        the schematic C2 lacks, so the stage ratio was about 5 % off.
      - The main command simulates the residue amplifier from its own
        extraction (``make extracted``) and reads 249.96 fF.
+   * - The first whole sign-off run with the calibration pairs stopped the
+       boundary, convert_mismatch and flow benches on their time-outs of
+       15, 10 and 20 minutes (CI run of 5f45bc4, 51 min).
+     - The benches ran side by side, near 30 processes on 8 cores, and the
+       boundary bench's pair run alone took 11 minutes before its
+       conversions began.
+     - The converter benches' time-outs are 25 to 40 minutes and the
+       flow's 40. The next run passed in 54.8 min, which signoff/pending
+       lists against the 30 minutes that CI aims at.
 
 The boundary bench was also run once at slow without the fine-gain
 calibration, with SPAN at 128.0 (``signoff sim signoff/arccap.toml

@@ -158,7 +158,7 @@ took 3285 s (54.8 min) on 8 cores, with 366 min of user and 4.4 min of
 system CPU time. That is over the 30 minutes that CI aims at, as
 signoff/pending lists. The run before it, with the 15-minute time-outs of
 the converter benches, stopped the boundary, mismatch and flow benches on
-their time-outs while every bench ran at once.
+their time-outs while the benches ran side by side, near 30 processes on 8 cores.
 
 The figure below shows one conversion of a 250 fF sensor at tt, with the
 residue amplifier extracted (benches/convert_one.sp, drawn by `make plot`).
