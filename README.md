@@ -152,8 +152,8 @@ bench's tolerance (reltol 3e-5) takes about 200 s of CPU at tt (`make` at
 250 fF: 10.1 min of CPU for its three conversions, 3.6 min of wall time),
 and the first three calibration pairs about 480 to 620 s. The converter
 bench runs its eight conversions as eight ngspice processes at once. The
-whole of CI (`.ci/run` on a clean clone of 6b18dc3 with an empty HOME: set-
-up, `make check`, the layout and both sign-off runs with their planted
+whole of CI (`.ci/run` on a clean clone of 6b18dc3 with an empty HOME:
+set-up, `make check`, the layout and both sign-off runs with their planted
 faults) took 3285 s (54.8 min) on 8 cores, with 366 min of user and 4.4 min
 of system CPU time. That is over the 30 minutes that CI aims at, as
 signoff/pending lists. The run before it, with the 15-minute time-outs of
