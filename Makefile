@@ -69,11 +69,16 @@ $(BUILD)/sim/arccap_bank1_calibrating.vvp: $(SEQUENCER)
 check: netlists banks $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, each run whole even when the other fails
+# every configuration in signoff/, each run whole even when the other fails;
+# the small residue amplifier configuration runs beside the converter's, and
+# its output follows
 signoff: netlists banks layout $(VENV)/ready
-	@status=0; for config in signoff/resamp.toml signoff/arccap.toml; do \
-	  signoff run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p $(BUILD)
+	@status=0; \
+	signoff run signoff/resamp.toml > $(BUILD)/signoff-resamp.log 2>&1 & resamp=$$!; \
+	signoff run signoff/arccap.toml || status=1; \
+	wait $$resamp || status=1; \
+	cat $(BUILD)/signoff-resamp.log; exit $$status
 
 # README results table from the last make signoff, between its marker lines
 results: $(VENV)/ready

@@ -345,13 +345,16 @@ run in the last column, and every row named is part of the CI run.
      - In the drawn amplifier SENSE runs beside RST, RSTB and VBN, and RES
        stepped by 36 to 40 mV when the reset opened, against 1.8 mV on the
        schematic.
-     - The series resistor on the SENSE side of the T-switch and a smaller
-       MS2P bring the step to 0.7, 5.6 and -6.0 mV (tt, slow, fast,
-       extracted). The shielding of SENSE is drawn with the rest of the
-       core.
-     - The reset step read by the model's settling block run
-       (``reset_step_v``), carried by ``model_inl`` and
-       ``model_agreement``. No row bounds it yet.
+     - SENSE runs between quiet VREF and VSS tracks over its whole length,
+       above every switching and bias line of its side of the row, and the
+       series resistor stands between the tail and the input pair: RST and
+       RSTB couple under 0.01 fF and VBN 0.18 fF. The switch's own charge
+       then showed (8.7, 11.4 and 5.0 mV), and the SENSE switch's N half
+       is 1 um instead of 1.5 um, as wide as its P half: 2.3, 6.9 and
+       -3.8 mV (tt, slow, fast, extracted, without mismatch).
+     - Row ``reset_step`` (at most 10 mV, the model's settling block run,
+       12 mismatch samples at each corner), and signoff/resamp.toml's
+       SIGNOFF PASS with its layout fault caught.
    * - V4
      - serious
      - amp_step stepped RES by 0.749 V, not 0.8 V, and read the final value

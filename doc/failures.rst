@@ -393,6 +393,30 @@ The drawn residue amplifier failed as follows.
      - With less parasitic on C2 the gain is higher, so the output step is
        larger and the feedback factor lower.
      - None needed, within 1.8 us.
+   * - With SENSE drawn between the quiet VREF and VSS tracks, the reset
+       step at RES rose from 0.7, 5.6 and -6.0 mV to 8.7, 11.4 and 5.0 mV
+       (tt, slow, fast, model settling block runs without mismatch), over
+       the 10 mV of row ``reset_step`` at slow.
+     - The old balance rested on the layout: RSTB's rising edge put
+       0.37 fF of coupling into SENSE and cancelled most of the negative
+       channel charge that MS2N leaves on the SENSE side. Shielded, RST and
+       RSTB couple under 0.01 fF, and the switch's own imbalance shows.
+     - MS2N from 1.5 to 1 um, as wide as MS2P: 2.3, 6.9 and -3.8 mV, and
+       6.1 to 8.2 mV over the 12 mismatch samples at slow.
+   * - Two other sizings of the SENSE switch missed: MS2P at 2 um gave
+       -17.4 mV at fast, and MS2N and MS2P both at 0.42 um gave 2.8, 4.6
+       and 0.3 mV but a reset margin of 51.1 degrees at slow.
+     - The P channel charge grows most at fast (ff, 1.9 V, 85 C) and the N
+       charge most at tt, so a wide P overshoots at fast. At minimum width
+       the switch's on-resistance adds to the 7.5 kohm series resistor and
+       puts a pole near the reset loop's crossover at slow.
+     - Both N and P at 1 um (reset margin 72.4, 65.1 and 67.3 degrees).
+   * - With the series resistor moved beside MS2N, SENSE took 0.29 fF from
+       RST.
+     - The resistor's body, which extracts as SENSE, stood 2.5 um from the
+       RST gate bar of MS2N; 4 um more left 0.15 fF.
+     - The resistor stands between the tail and the input pair, where no
+       gate switches: RST 0.004 fF, RSTB 0.002 fF.
 
 7. Model, block runs and sequencer
 ==================================

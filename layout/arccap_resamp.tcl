@@ -29,7 +29,7 @@ set sizes {
     MORINVN   nfet_01v8        0.42   0.15  1
     MORINVP   pfet_01v8        1      0.15  1
     MS1N      nfet_01v8_lvt    1.5    0.15  1
-    MS2N      nfet_01v8_lvt    1.5    0.15  1
+    MS2N      nfet_01v8_lvt    1      0.15  1
     MS3N      nfet_01v8_lvt    1      0.15  1
     MS1P      pfet_01v8_lvt    3      0.35  1
     MS2P      pfet_01v8_lvt    1      0.35  1
@@ -98,13 +98,16 @@ set unit_cap 2.1
 # T-switch sit in rings of their own with the VREF hold between them, because
 # any coupling from RES or OUT to SENSE adds to C2 and moves the gain. Every
 # SENSE connection lies left of every RES and OUT connection, so that no RES
-# or OUT line crosses the SENSE track. A group of kind r is one resistor.
+# or OUT line crosses the SENSE track. The series resistor, whose body is
+# SENSE, stands between the tail and the input pair, where no gate switches:
+# beside the RST gates of MS2N it took 0.29 fF from RST. A group of kind r is
+# one resistor.
 set groups {
     tail     n  {MTAIL}
+    series   r  {RSERIES}
     pair     n  {D MINP:1 MINN:1 MINN:1 MINP:1 MINP:1 MINN:1 MINN:1 MINP:1 MINP:1 MINN:1 MINN:1 MINP:1 D}
     sensen   n  {MS2N}
     sensep   p  {MS2P}
-    series   r  {RSERIES}
     holdn    n  {MS3N MRSTINVN}
     holdp    p  {MS3P MRSTINVP}
     resn     n  {MS1N}
@@ -119,8 +122,15 @@ set groups {
     zero     r  {RZERO}
 }
 
-# channel tracks from the bottom up, and the ports
-set tracks {VSS TAIL X MIR SINK MILB NORMID MILNOR MILOR MID RSTB RST MIL VREF SWITCHED SENSE VBN VBNC ZERO EXTRA RES OUT VDD}
+# channel tracks from the bottom up, and the ports. SENSE runs between VREF
+# and VSS, two quiet tracks that shield it along its whole length, and above
+# every line that switches or carries bias on its side of the row (RST, RSTB,
+# MIL, MID, SWITCHED, VBN), so that none of their verticals crosses it. With
+# SENSE between SWITCHED and VBN, VBN put 4.6 fF on SENSE and RSTB 0.37 fF,
+# and a reset step at RES that rested on RSTB's edge cancelling the switch's
+# charge; shielded, RST and RSTB are under 0.01 fF and VBN 0.18 fF.
+set tracks {TAIL X MIR SINK MILB NORMID MILNOR MILOR MID SWITCHED RSTB RST MIL VBN VREF SENSE VSS VBNC ZERO EXTRA RES OUT VDD}
+set shields {VREF VSS}
 set ports  {SENSE RES OUT VREF RST MIL VBN VBNC VDD VSS}
 
 set track_pitch     0.9
@@ -637,7 +647,12 @@ foreach {name top bottom w l} $capacitors {
 
 # ---------------------------------------------------------------- channel and ports
 
-# each track runs between its outermost connections, its port at the left end
+# each track runs between its outermost connections, its port at the left
+# end; the shields of SENSE run 1 um beyond both of its ends
+set sense_reach [lsort -real $track_reach(SENSE)]
+foreach net $shields {
+    lappend track_reach($net) [expr {[lindex $sense_reach 0] - 1.0}] [expr {[lindex $sense_reach end] + 1.0}]
+}
 array set track_start {}
 foreach net $tracks {
     set y [track_y $net]

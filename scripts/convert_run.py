@@ -3,10 +3,13 @@
 # convert_run.py  --  one transistor conversion in a run folder
 # =============================================================================
 
+import fcntl
+import hashlib
 import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -67,7 +70,7 @@ def prepare(folder, header_lines, cell_files, sensor, image=BANK, span=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text("\n".join(header_lines) + "\n")
     (folder / "cells.spice").write_text("".join(f".include {path}\n" for path in cell_files))
-    value = f"{{{sensor}}}" if isinstance(sensor, str) else f"{sensor}f"
+    value = f"{{{sensor}}}" if isinstance(sensor, str) else f"{number(sensor)}f"
     (folder / "sensor.spice").write_text(f".param sensor = {value}\n")
     image = pathlib.Path(image)
     (folder / "sequencer.spice").write_text("\n".join(sequencer_lines(image.name, span)) + "\n")
@@ -78,9 +81,72 @@ def prepare(folder, header_lines, cell_files, sensor, image=BANK, span=None):
     return folder
 
 
-def run_deck(folder, deck):
-    """Run deck in folder and return what ngspice printed."""
+def number(value):
+    """A sensor value as its shortest exact text, so that 250 and 250.0 read alike."""
+    text = f"{value:g}"
+    return text if float(text) == float(value) else repr(float(value))
+
+
+# ---------------------------------------------------------------- runs shared by benches
+
+# Benches of one sign-off run simulate some conversions on the same netlist,
+# corner and seed: the converter bench's 0, 250 and 500 fF are also the
+# agreement bench's, its slow and fast 500 fF the single conversion of the
+# two-in-a-row bench, and the slow calibration pairs also the boundary
+# bench's first run. Such a run is simulated once, under a lock, and the
+# others take its log, which names the folder that ran it. Nothing is kept
+# from one sign-off run to the next, since signoff empties its folder first.
+SHARED_FOLDER = ".shared_runs"
+INPUTS = ("header.spice", "cells.spice", "sensor.spice", "sequencer.spice")
+OUTPUTS = ("waves.txt",)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+IMAGE = re.compile(r'sim_args=\["([^"]+)"')
+
+
+def shared_root():
+    """Folder of the runs shared within this sign-off run, or None outside one."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return None
+    return pathlib.Path(folder).resolve().parents[1] / SHARED_FOLDER
+
+
+def netlist_text(path, depth=0):
+    """What a SPICE file simulates: its lines without comments, with the files
+    that it includes in their place, except the kit's model files."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (FileNotFoundError, UnicodeDecodeError) as error:
+        raise ConversionError(f"cannot read {path}: {error}")
+    kit = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kept = []
+    for line in lines:
+        if line.startswith("*"):
+            continue
+        match = INCLUDE.match(line)
+        if match and depth < 3 and not match[1].startswith(kit):
+            kept.append(netlist_text(match[1], depth + 1))
+        else:
+            kept.append(line)
+    return "\n".join(kept)
+
+
+def run_key(folder, deck):
+    """A digest of all that the run simulates: the deck, the run folder's
+    includes with what they include, and the sequencer image."""
     folder = pathlib.Path(folder)
+    digest = hashlib.sha256(pathlib.Path(deck).read_bytes())
+    for name in INPUTS:
+        digest.update(f"\n{name}\n{netlist_text(folder / name)}".encode())
+    image = IMAGE.search((folder / "sequencer.spice").read_text())
+    if not image:
+        raise ConversionError(f"no sequencer image named in {folder}/sequencer.spice")
+    digest.update((folder / image[1]).read_bytes())
+    return digest.hexdigest()[:32]
+
+
+def simulate_deck(folder, deck):
     environment = dict(os.environ, ROOT=str(ROOT))
     environment.setdefault("PDK_ROOT", "/opt/pdk")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
@@ -89,6 +155,39 @@ def run_deck(folder, deck):
     if result.returncode != 0:
         raise ConversionError(f"ngspice exited with {result.returncode}; see {folder}/run.log")
     return result.stdout
+
+
+def run_deck(folder, deck):
+    """Run deck in folder and return what ngspice printed, or take the printout
+    of the same run made earlier in this sign-off run."""
+    folder = pathlib.Path(folder)
+    root = shared_root()
+    if root is None:
+        return simulate_deck(folder, deck)
+    entry = root / run_key(folder, deck)
+    root.mkdir(parents=True, exist_ok=True)
+    with open(root / f"{entry.name}.lock", "a") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (entry / "stdout.txt").is_file():
+            source = (entry / "source.txt").read_text().strip()
+            (folder / "run.log").write_text(f"* the same run as {source}, whose log follows\n"
+                                            + (entry / "run.log").read_text())
+            for name in OUTPUTS:
+                if (entry / name).is_file():
+                    shutil.copyfile(entry / name, folder / name)
+            return (entry / "stdout.txt").read_text()
+        text = simulate_deck(folder, deck)
+        staging = root / f"{entry.name}.staging"
+        shutil.rmtree(staging, ignore_errors=True)
+        staging.mkdir()
+        (staging / "stdout.txt").write_text(text)
+        (staging / "source.txt").write_text(f"{folder.resolve()}\n")
+        shutil.copyfile(folder / "run.log", staging / "run.log")
+        for name in OUTPUTS:
+            if (folder / name).is_file():
+                shutil.copyfile(folder / name, staging / name)
+        staging.rename(entry)
+        return text
 
 
 def simulate(folder):

@@ -241,6 +241,8 @@ def ramp_figures(folder, parameters):
         "calibration_pair_rms_codes": pair_rms,
         **{f"calibration_{name}_codes": value for name, value in unit_means.items()},
         "noise_ff_rms": math.hypot(parameters["noise_reset_ff_rms"], parameters["noise_sample_ff_rms"]),
+        "reset_step_mv": 1e3 * parameters["reset_step_v"],
+        "reset_step_abs_mv": 1e3 * abs(parameters["reset_step_v"]),
     }
 
 

@@ -89,3 +89,91 @@ def test_bank_span_needs_no_load(tmp_path):
 def test_missing_sequencer_include_fails(tmp_path):
     with pytest.raises(convert_run.ConversionError, match="no sequencer include"):
         convert_run.check_load(tmp_path / "sequencer.spice", "")
+
+
+# ---------------------------------------------------------------- runs shared by benches
+
+class FakeNgspice:
+    """Stands in for ngspice: counts its runs and prints the sensor line."""
+
+    def __init__(self, returncode=0):
+        self.runs = []
+        self.returncode = returncode
+
+    def __call__(self, command, cwd, env, capture_output, text):
+        folder = pathlib.Path(cwd)
+        self.runs.append(folder)
+        (folder / "waves.txt").write_text(f"waves of {folder.name}\n")
+        sensor = (folder / "sensor.spice").read_text()
+        return type("Result", (), {"stdout": f"printed {sensor}", "stderr": "",
+                                   "returncode": self.returncode})()
+
+
+@pytest.fixture
+def shared(tmp_path, monkeypatch):
+    """Two benches' corner folders under one sign-off run, and a fake ngspice."""
+    spec = tmp_path / "spec"
+    monkeypatch.setenv("SIGNOFF_DIR", str(spec / "convert" / "tt"))
+    image = tmp_path / "bank.vvp"
+    image.write_text("image")
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* The cells of bench convert\nR1 a b 1k\n")
+    other = tmp_path / "other.spice"
+    other.write_text("* The cells of bench agree\nR1 a b 1k\n")
+    fake = FakeNgspice()
+    monkeypatch.setattr(convert_run.subprocess, "run", fake)
+
+    def folder(name, sensor, cells=netlist):
+        return convert_run.prepare(tmp_path / name, ["* header"], [cells], sensor, image=image)
+    return spec, fake, folder, other
+
+
+def test_same_run_is_simulated_once(shared):
+    spec, fake, folder, other = shared
+    first = folder("convert_0", 0)
+    second = folder("agree_0", 0.0, cells=other)
+    assert convert_run.run_deck(first, convert_run.DECK) == "printed .param sensor = 0f\n"
+    assert convert_run.run_deck(second, convert_run.DECK) == "printed .param sensor = 0f\n"
+    assert fake.runs == [first]
+    assert (second / "run.log").read_text().startswith(f"* the same run as {first.resolve()}")
+    assert (second / "waves.txt").read_text() == "waves of convert_0\n"
+    assert (spec / convert_run.SHARED_FOLDER).is_dir()
+
+
+def test_other_sensor_or_deck_is_simulated_again(shared):
+    _, fake, folder, _ = shared
+    low, high = folder("low", 0), folder("high", 500)
+    for run in (low, high):
+        convert_run.run_deck(run, convert_run.DECK)
+    convert_run.run_deck(folder("twice", 0), convert_run.TWICE_DECK)
+    assert len(fake.runs) == 3
+
+
+def test_failed_run_is_not_kept(shared):
+    _, fake, folder, _ = shared
+    fake.returncode = 1
+    with pytest.raises(convert_run.ConversionError):
+        convert_run.run_deck(folder("first", 0), convert_run.DECK)
+    fake.returncode = 0
+    convert_run.run_deck(folder("second", 0), convert_run.DECK)
+    assert len(fake.runs) == 2
+
+
+def test_nothing_is_shared_outside_a_signoff_run(shared, monkeypatch):
+    spec, fake, folder, _ = shared
+    monkeypatch.delenv("SIGNOFF_DIR")
+    for name in ("first", "second"):
+        convert_run.run_deck(folder(name, 0), convert_run.DECK)
+    assert len(fake.runs) == 2
+    assert not spec.exists()
+
+
+def test_missing_include_or_image_fails(shared):
+    _, _, folder, _ = shared
+    run = folder("run", 0)
+    (run / "sequencer.spice").write_text(".param start_at = 2u\n")
+    with pytest.raises(convert_run.ConversionError, match="no sequencer image"):
+        convert_run.run_deck(run, convert_run.DECK)
+    (run / "cells.spice").write_text(".include /nowhere/netlist.spice\n")
+    with pytest.raises(convert_run.ConversionError, match="cannot read"):
+        convert_run.run_deck(run, convert_run.DECK)

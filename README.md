@@ -234,7 +234,7 @@ The calibration and reset are hardened next (drift after one calibration,
 the sequencer's handshake and unit check, the sampling pedestal in the
 model). The rest of the
 core is drawn next (the bridge from C2's unit cell, the fine CDAC, the
-comparator and the bias, and SENSE shielded in the residue amplifier), and
-the converter's rows then run on the extracted core. The macro with its
+comparator and the bias), and the converter's rows then run on the
+extracted core. The macro with its
 pin-level datasheet, the differential sensor configuration and an I2C
 readout follow.
