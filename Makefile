@@ -17,7 +17,7 @@ BANKS      := $(BUILD)/sim/arccap_bank1.vvp $(BUILD)/sim/arccap_bank1_calibratin
 export PDK_ROOT
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: typical netlists banks check signoff results plot model-plots crossings layout extracted picture clean
+.PHONY: typical netlists banks check signoff results plot model-plots crossings layout extracted merged picture clean
 
 # ---------------------------------------------------------------- one conversion
 
@@ -72,7 +72,7 @@ check: netlists banks $(VENV)/ready
 # every configuration in signoff/, each run whole even when the other fails;
 # the small residue amplifier configuration runs beside the converter's, and
 # its output follows
-signoff: netlists banks layout $(VENV)/ready
+signoff: netlists banks layout merged $(VENV)/ready
 	@mkdir -p $(BUILD)
 	@status=0; \
 	signoff run signoff/resamp.toml > $(BUILD)/signoff-resamp.log 2>&1 & resamp=$$!; \
@@ -124,6 +124,14 @@ $(BUILD)/layout/arccap_resamp.gds: layout/arccap_resamp.tcl
 $(BUILD)/layout/arccap_resamp.spice: $(BUILD)/layout/arccap_resamp.gds layout/extract.tcl
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/extract.tcl) < /dev/null > extract.log 2>&1
 	@grep -q '^\.subckt arccap_resamp ' $@ || { echo "no .subckt arccap_resamp in $@, see $(BUILD)/layout/extract.log"; exit 1; }
+
+# the sign-off's own extraction of the drawn cell with each transistor's
+# fingers as one device, which every converter bench simulates
+merged: $(BUILD)/extracted/arccap_resamp.merged.spice
+
+$(BUILD)/extracted/arccap_resamp.merged.spice: $(BUILD)/layout/arccap_resamp.gds $(BUILD)/xschem/arccap_resamp.spice scripts/merge_fingers.py
+	signoff extract signoff/resamp.toml arccap_resamp > $(BUILD)/layout/signoff-extract.log 2>&1 || { cat $(BUILD)/layout/signoff-extract.log; exit 1; }
+	python3 scripts/merge_fingers.py $(BUILD)/extracted/arccap_resamp.spice $@
 
 # picture of the drawn cell for the documentation
 picture: doc/resamp_layout.png

@@ -8,7 +8,10 @@ once at the crossings that the specification's ranges allow, outside CI, by
 ``make crossings`` (benches/crossings.toml, logs in build/crossings). The
 residue amplifier is simulated extracted and the other blocks as
 schematics, as in CI. Every figure below comes from that run, made on the
-design of commit 2305e6a.
+design of commit 2305e6a, except the two rows of the reset loop (amp_loop's
+reset margin and amp_reset), which were run again on the design of commit
+1a4a771 with ``signoff sim benches/crossings.toml BENCH --corner CROSSING``
+after the SENSE switch's N half went from 1.5 to 1 um.
 
 1. Crossing corners
 ===================
@@ -87,11 +90,11 @@ table above. A figure in bold misses its limit. The conversion set converts
      - 88.4
    * - amp_reset_stability and reset_margin (amp_loop)
      - at least 45 and 55 deg
-     - 71.2
-     - 68.1
-     - 76.4
-     - 58.4
-     - 77.1
+     - 69.7
+     - 65.2
+     - 75.6
+     - 55.5
+     - 76.2
    * - amp_settling (amp_step)
      - at most 1.8 us
      - 0.993
@@ -108,11 +111,11 @@ table above. A figure in bold misses its limit. The conversion set converts
      - 0.849
    * - reset_settling (amp_reset)
      - at most 0.02 fF
-     - 0.00025
-     - 0.00011
-     - 0.00009
+     - 0.00020
+     - 0.00002
+     - 0.00004
      - 0.00005
-     - 0.00018
+     - 0.00030
    * - opamp_gain (opamp)
      - at least 74 dB
      - 74.5
@@ -194,8 +197,9 @@ The first run of the amplifier benches at slow_cold_passives_low gave a
 reset phase margin of 44.2 deg on the extracted amplifier, because low
 resistors shrink the nulling resistor. Larger reset Miller plates, a longer
 nulling resistor and a smaller CMILLER mended it, and the corner stays in
-benches/crossings.toml. It is still the corner of least reset margin
-(58.4 deg).
+benches/crossings.toml. It is still the corner of least reset margin:
+58.4 deg, and 55.5 deg since the SENSE switch's N half is 1 um, whose
+on-resistance adds to the series resistor's there.
 
 The comparator bench read -1 mV as 1 at fast_cold_high, though the output
 had fallen. Its check refused any level below 0 V and the output undershot

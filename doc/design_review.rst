@@ -125,7 +125,7 @@ A second reading of the plan raised two more cases. They are held as follows.
        at 0 when S is 130, so S is stored as 128 and every conversion carries
        a code of error at each end of the residue.
      - Calibrate with EXC and OFS held low and D = 0, so HALF puts F1 near 64
-       and a rising CALU unit puts F2 near 192 whatever the sensor value.
+       and a rising CALUP unit puts F2 near 192 whatever the sensor value.
      - Row ``model_span``, whose model runs calibrate after reset with EXC
        held low and D = 0 at every corner and sample, and the sequencer
        testbench, which checks that no coarse plate but B[0] moves in a
