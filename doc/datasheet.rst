@@ -20,8 +20,12 @@ residue left on the feedback capacitor C2 = 4 Cu appears at RES with a gain
 of 16, and an 8-bit top-plate SAR resolves it with the same StrongARM
 comparator. The fine range covers two coarse steps, so coarse decision
 errors and comparator offset are absorbed. The code is
-N = 128·D + 128 + 128·(F − 128)/S = 128·Cs/Cu + 192, with a coarse unit Cu
-of 10.1 fF at typical and a fine span S of 128 codes per Cu. The fine CDAC's
+N = 128·D + 128 + 128·(F − 128)/S = 128·Cs/Cu + 192, with a fine span S of
+128 codes per Cu. The coarse unit Cu as the converter reads it is 10.68 fF
+at typical, 12.82 fF at slow and 8.82 fF at fast (the slope of the codes of
+0 and 500 fF in the converter bench of the CI run of 4dba5f9): the 10.1 fF
+of the 2.1 um MIM cell at typical and the 0.553 fF between its plates that
+the bridge carries for its drawing (section 13). The fine CDAC's
 attenuation array is trimmed to put S at 128, and after reset the sequencer
 measures S on the chip and applies it to every code. Every reference is VDD
 or a ratio of capacitors built from one cell, so a two-point calibration at
@@ -228,11 +232,12 @@ The corners of the sign-off are the following.
 5. Electrical characteristics
 =============================
 
-The figures below come from the CI run of 6b18dc3 (``.ci/run`` on a clean
+The figures below come from the CI run of 4dba5f9 (``.ci/run`` on a clean
 clone, which runs ``signoff run`` on signoff/resamp.toml and
 signoff/arccap.toml), at the three sign-off corners, with every row of the
 specification and of the project. "Extracted" marks a bench that holds the
-drawn residue amplifier, simulated from its extracted netlist with the other
+drawn residue amplifier, simulated from its extracted netlist (each
+transistor's fingers as one device, scripts/merge_fingers.py) with the other
 blocks as transistor schematics, "schematic" a bench without it, and
 "model" the real-number model on block runs of the same netlists. Errors
 are magnitudes after two-point calibration at 0 and 500 fF. A row with
@@ -258,22 +263,22 @@ signoff/pending (section 13).
      - convert
      - extracted
      - at most 0.2 fF
-     - 0.03671
-     - 0.04806
-     - 0.03858
+     - 0.04004
+     - 0.04406
+     - 0.03032
    * - error_250
      - convert
      - extracted
      - at most 0.2 fF
-     - 0.04172
      - 0
+     - 0.05007
      - 0.03445
    * - error_480
      - convert
      - extracted
      - at most 0.2 fF
-     - 0.06007
-     - 0.02403
+     - 0.02002
+     - 0.0721
      - 0.04961
    * - conversion_time
      - convert
@@ -286,37 +291,37 @@ signoff/pending (section 13).
      - convert
      - extracted
      - at most 0.65 mW
-     - 0.4674
+     - 0.4673
      -
      -
    * - function_typical
      - convert
      - extracted
      - at most 0.2 fF
-     - 0.06007
+     - 0.04004
      -
      -
    * - function_range
      - convert
      - extracted
      - at least 2 fF
-     - 16.02
-     - 18.82
-     - 13.5
+     - 15.93
+     - 18.83
+     - 13.44
    * - amp_phase_margin
      - amp_loop
      - extracted
      - at least 55 deg
-     - 88.44
-     - 88.92
-     - 88.61
+     - 88.45
+     - 88.94
+     - 88.63
    * - amp_reset_stability
      - amp_loop
      - extracted
      - at least 45 deg
-     - 74.15
-     - 67.81
-     - 68.55
+     - 72.45
+     - 64.88
+     - 67.16
    * - bias_startup
      - startup
      - extracted
@@ -328,44 +333,44 @@ signoff/pending (section 13).
      - amp_step
      - extracted
      - at most 1.8 us
-     - 0.8614
-     - 0.7271
-     - 1.006
+     - 0.8633
+     - 0.7184
+     - 1.008
    * - noise (85 C)
      - noise
      - extracted
      - at most 0.15 fF rms
-     - 0.1023
-     - 0.1045
-     - 0.09867
+     - 0.1011
+     - 0.1028
+     - 0.09808
    * - model_inl (12 samples)
      - model
      - model
      - at most 0.4 fF
-     - 0.1109 to 0.2069
-     - 0.1358 to 0.2561
-     - 0.1196 to 0.2143
+     - 0.1019 to 0.2081
+     - 0.1324 to 0.274
+     - 0.11 to 0.2143
    * - model_enob (12 samples)
      - model
      - model
      - at least 9.3 bits
-     - 10.13 to 10.51
-     - 10.11 to 10.73
-     - 9.907 to 10.43
+     - 10.12 to 10.51
+     - 10.17 to 10.76
+     - 9.927 to 10.43
    * - model_enob_stretch (12 samples, stretch)
      - model
      - model
      - at least 9.8 bits
-     - 10.13 to 10.51
-     - 10.11 to 10.73
-     - 9.907 to 10.43
+     - 10.12 to 10.51
+     - 10.17 to 10.76
+     - 9.927 to 10.43
    * - model_agreement
      - agree
      - extracted and model
      - at most 0.15 fF
-     - 0.08343
      - 0
-     - 0.0689
+     - 0.1001
+     - 0.03445
    * - sequencer_bench
      - sequencer
      - RTL and model
@@ -415,34 +420,55 @@ signoff/pending (section 13).
      - 0.2535
      -
      -
-   * - mismatch_error (project, 4 samples)
-     - convert_mismatch
+   * - boundary_393_2 (project)
+     - boundary
      - extracted
-     - at most 0.4 fF
-     - 0.03004 to 0.2086
+     - at most 0.2 fF
      -
+     - 0.05055
      -
-   * - fine_span_trim (project, 12 samples)
-     - model
-     - model
-     - 127.5 to 128.5 codes
-     - 127.8 to 128.2
-     - 127.7 to 128.1
-     - 127.6 to 128
-   * - model_span (project, 12 samples)
-     - model
-     - model
-     - at most 0.5 codes
-     - 0.01684 to 0.3809
-     - 0.01774 to 0.383
-     - 0.009815 to 0.3247
+   * - boundary_396_2 (project)
+     - boundary
+     - extracted
+     - at most 0.2 fF
+     -
+     - 0.05476
+     -
+   * - boundary_397_3 (project)
+     - boundary
+     - extracted
+     - at most 0.2 fF
+     -
+     - 0.04384
+     -
+   * - boundary_398_0 (project)
+     - boundary
+     - extracted
+     - at most 0.2 fF
+     -
+     - 0.05728
+     -
+   * - boundary_399_1 (project)
+     - boundary
+     - extracted
+     - at most 0.2 fF
+     -
+     - 0.05882
+     -
+   * - boundary_402_1 (project)
+     - boundary
+     - extracted
+     - at most 0.2 fF
+     -
+     - 0.06303
+     -
    * - calibration_span_gap (project)
      - pairs
      - extracted
      - at most 1 codes
-     - 0.2414
-     - 0.1248
-     - 0.3671
+     - 0.2415
+     - 0.1246
+     - 0.3604
    * - calibration_span_pairs (project)
      - pairs
      - extracted
@@ -450,6 +476,41 @@ signoff/pending (section 13).
      - 128.2
      - 128
      - 128.2
+   * - back_to_back (project)
+     - back_to_back
+     - extracted
+     - at most 1 codes
+     -
+     - 0
+     - 0
+   * - mismatch_error (project, 4 samples)
+     - convert_mismatch
+     - extracted
+     - at most 0.4 fF
+     - 0.05341 to 0.1251
+     -
+     -
+   * - fine_span_trim (project, 12 samples)
+     - model
+     - model
+     - 127.5 to 128.5 codes
+     - 127.8 to 128.1
+     - 127.7 to 128
+     - 127.6 to 128
+   * - model_span (project, 12 samples)
+     - model
+     - model
+     - at most 0.5 codes
+     - 0.002472 to 0.3622
+     - 0.006865 to 0.2356
+     - 0.01447 to 0.4444
+   * - model_inl_typical (project)
+     - model
+     - model
+     - at most 0.4 fF
+     - 0.06406
+     -
+     -
    * - comparator_offset (project, 30 samples, mean and 3 sigma)
      - comparator_offset
      - schematic
@@ -462,15 +523,15 @@ signoff/pending (section 13).
      - extracted
      - at least 74 dB
      - 77.92
-     - 77.89
-     - 74.97
+     - 77.91
+     - 74.99
    * - opamp_unity_gain (project)
      - opamp
      - extracted
      - at least 50 MHz
-     - 58.93
-     - 123.1
-     - 50.76
+     - 58.9
+     - 126.4
+     - 50.04
    * - opamp_saturation (project)
      - opamp
      - schematic copy
@@ -482,7 +543,7 @@ signoff/pending (section 13).
      - opamp_offset
      - extracted
      - within ±20 mV
-     - -2.364 to 2.782
+     - -0.4238 to 2.682
      -
      -
    * - reset_leakage (project)
@@ -491,126 +552,84 @@ signoff/pending (section 13).
      - at most 0.05 fF
      -
      -
-     - 0.001818
+     - 0.001147
    * - opamp_swing_high (project, unmet)
      - opamp_swing
      - extracted
      - at least 1.45 V
      - 1.434
-     - 1.384
-     - 1.496
+     - 1.382
+     - 1.498
    * - opamp_swing_low (project)
      - opamp_swing
      - extracted
      - at most 0.3 V
      - 0.2573
-     - 0.2167
-     - 0.2909
+     - 0.2175
+     - 0.2901
    * - noise_target (project, 85 C)
      - noise
      - extracted
      - at most 0.12 fF rms
-     - 0.1023
-     - 0.1045
-     - 0.09867
+     - 0.1011
+     - 0.1028
+     - 0.09808
    * - reset_margin (project)
      - amp_loop
      - extracted
      - at least 55 deg
-     - 74.15
-     - 67.81
-     - 68.55
+     - 72.45
+     - 64.88
+     - 67.16
    * - amp_step_size (project)
      - amp_step
      - extracted
      - at least 0.8 V
      - 0.8427
      - 0.8517
-     - 0.8279
+     - 0.828
+   * - reset_step (project, 12 samples)
+     - model
+     - model
+     - at most 10 mV
+     - 0.5442 to 3.251
+     - 5.673 to 7.689
+     - 2.734 to 5.651
    * - reset_settling (project)
      - amp_reset
      - extracted
      - at most 0.02 fF
-     - 4.085e-05
-     - 2.438e-05
-     - 0.0001172
+     - 0.0001105
+     - 5.486e-05
+     - 0.0001569
    * - band_208 (project)
      - convert
      - extracted
      - at most 0.2 fF
-     - 0.02333
+     - 0.02529
      -
      -
    * - band_258 (project)
      - convert
      - extracted
      - at most 0.2 fF
-     - 0.03179
+     - 0.008509
      -
      -
    * - saturation_recovery (project)
      - convert
      - extracted
      - at most 0.2 fF
-     - 0.007318
-     - 0.0245
+     - 0.002363
+     - 0.08958
      - 0.001094
-   * - boundary_393_2 (project)
-     - boundary
-     - extracted
-     - at most 0.2 fF
-     -
-     - 0.02819
-     -
-   * - boundary_396_2 (project)
-     - boundary
-     - extracted
-     - at most 0.2 fF
-     -
-     - 0.02459
-     -
-   * - boundary_397_3 (project)
-     - boundary
-     - extracted
-     - at most 0.2 fF
-     -
-     - 0.02327
-     -
-   * - boundary_398_0 (project)
-     - boundary
-     - extracted
-     - at most 0.2 fF
-     -
-     - 0.02243
-     -
-   * - boundary_399_1 (project)
-     - boundary
-     - extracted
-     - at most 0.2 fF
-     -
-     - 0.02111
-     -
-   * - boundary_402_1 (project)
-     - boundary
-     - extracted
-     - at most 0.2 fF
-     -
-     - 0.0175
-     -
-   * - back_to_back (project)
-     - back_to_back
-     - extracted
-     - at most 1 codes
-     -
-     - 0
-     - 0
    * - plate_edges (project)
      - arrays
      - extracted
      - at most 5 ns
-     - 1.813
-     - 2.367
-     - 1.514
+     - 1.817
+     - 2.366
+     - 1.51
    * - comparator_decision (project)
      - comparator
      - schematic
@@ -636,9 +655,9 @@ signoff/pending (section 13).
      - resamp_margin
      - extracted
      - at least 55 deg
-     - 88.44
-     - 88.92
-     - 88.61
+     - 88.45
+     - 88.93
+     - 88.63
 
 .. results table: end
 
@@ -841,24 +860,24 @@ given below.
      - 35.83, 35.92
    * - Fine span before calibration (codes per Cu, 128 by design)
      - 127.97
-     - 127.85
+     - 127.86
      - 127.80
    * - Settling time constant (ns) and slew (V/us)
-     - 123.8, 24.7
-     - 103.1, 29.6
-     - 141.2, 22.0
+     - 124.1, 25.4
+     - 101.8, 30.4
+     - 143.3, 22.1
    * - Op-amp offset and reset step (mV)
-     - 1.19, 0.44
-     - 0.94, 5.39
-     - 1.76, -5.90
+     - 1.19, 2.27
+     - 0.95, 6.95
+     - 1.75, -3.84
    * - Comparator offset (mV)
      - 2.03
      - 1.72
      - 2.34
    * - Noise frozen at reset and at sampling, corner temperature (fF rms)
-     - 0.085, 0.033
-     - 0.068, 0.030
-     - 0.093, 0.033
+     - 0.084, 0.033
+     - 0.067, 0.030
+     - 0.092, 0.033
 
 The fine span is set in two steps. The residue is 1.1 % short of VDD/4 per
 coarse unit (finite op-amp gain at a noise gain near 60, and the plate
@@ -1020,7 +1039,7 @@ flow (``python3 scripts/flow.py``).
 
 The rows below stay open. Every one is listed in signoff/pending, which CI
 prints. The stretch ENOB of 9.8 bits is met by every sample at every corner
-(9.91 bits at least, at fast).
+(9.93 bits at least, at fast).
 
 .. list-table::
    :header-rows: 1
@@ -1030,7 +1049,7 @@ prints. The stretch ENOB of 9.8 bits is met by every sample at every corner
      - Figure
      - Reason
    * - opamp_swing_high (budget of the architecture)
-     - 1.434 V at tt and 1.384 V at slow, against 1.45 V
+     - 1.434 V at tt and 1.382 V at slow, against 1.45 V
      - Unmet after the attempts recorded in doc/attempts. Each raised the
        top at slow by 24 to 47 mV of the 68 mV needed and took the gain at
        fast below 74 dB. The RES window of 0.475 to 1.325 V at slow lies

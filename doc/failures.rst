@@ -542,7 +542,21 @@ amplifier unless the schematic is named.
        conversions began.
      - The converter benches' time-outs are 25 to 40 minutes and the
        flow's 40. The next run passed in 54.8 min, which signoff/pending
-       lists against the 30 minutes that CI aims at.
+       listed against the 30 minutes that CI aims at.
+   * - CI took 54.8 min with 366 min of user CPU (CI run of 6b18dc3).
+     - A transistor conversion spent about 40 % of its time in the 214
+       finger devices of the drawn amplifier, the agreement bench repeated
+       the converter bench's 0, 250 and 500 fF and the boundary bench the
+       slow calibration pairs, the planted thermometer fault ran model_inl's
+       36 mismatch samples after the sign-off (304 s), and the tests ran
+       alone before it.
+     - The benches simulate signoff's extraction with each transistor's
+       fingers as one device (scripts/merge_fingers.py), a run with the
+       same inputs is simulated once in a sign-off run, the fault is judged
+       on the typical model alone (row ``model_inl_typical``), and the tests
+       run beside the sign-off. With the shared runs and the fault alone,
+       CI took 41.3 min and 318 min of CPU (1a4a771); with the merged
+       fingers too, 28.2 min and 195 min (4dba5f9).
 
 The boundary bench was also run once at slow without the fine-gain
 calibration, with SPAN at 128.0 (``signoff sim signoff/arccap.toml
