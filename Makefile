@@ -17,7 +17,7 @@ BANKS      := $(BUILD)/sim/arccap_bank1.vvp $(BUILD)/sim/arccap_bank1_calibratin
 export PDK_ROOT
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: typical netlists banks check signoff results plot model-plots crossings layout extracted merged picture clean
+.PHONY: typical netlists banks check signoff results plot model-plots crossings layout merged picture clean
 
 # ---------------------------------------------------------------- one conversion
 
@@ -25,7 +25,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SENSOR ?= 250
 CORNER ?= tt
 
-typical: netlists banks extracted $(VENV)/ready
+typical: netlists banks merged $(VENV)/ready
 	$(PYTHON) scripts/typical_conversion.py --sensor '$(SENSOR)' --corner '$(CORNER)'
 
 # ---------------------------------------------------------------- Python packages
@@ -85,7 +85,7 @@ results: $(VENV)/ready
 	$(PYTHON) scripts/results_table.py
 
 # waveform plot for the documentation
-plot: netlists banks extracted $(VENV)/ready
+plot: netlists banks merged $(VENV)/ready
 	cd scripts && $(abspath $(PYTHON)) plot_conversion.py
 
 # model transfer and INL plots for the datasheet, from a sign-off run's model folder
@@ -112,21 +112,14 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(BUILD)/layout/arccap_resamp.gds
 
-extracted: $(BUILD)/layout/arccap_resamp.spice
-
 # Magic writes the cell and its device cells into the folder that it runs in
 $(BUILD)/layout/arccap_resamp.gds: layout/arccap_resamp.tcl
 	@rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1
 	@test -s $@ || { echo "no layout written, see $(BUILD)/layout/magic.log"; exit 1; }
 
-# capacitance-only netlist of the drawn cell, from the cell views that Magic wrote
-$(BUILD)/layout/arccap_resamp.spice: $(BUILD)/layout/arccap_resamp.gds layout/extract.tcl
-	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/extract.tcl) < /dev/null > extract.log 2>&1
-	@grep -q '^\.subckt arccap_resamp ' $@ || { echo "no .subckt arccap_resamp in $@, see $(BUILD)/layout/extract.log"; exit 1; }
-
 # the sign-off's own extraction of the drawn cell with each transistor's
-# fingers as one device, which every converter bench simulates
+# fingers as one device, which every converter bench and `make` simulate
 merged: $(BUILD)/extracted/arccap_resamp.merged.spice
 
 $(BUILD)/extracted/arccap_resamp.merged.spice: $(BUILD)/layout/arccap_resamp.gds $(BUILD)/xschem/arccap_resamp.spice scripts/merge_fingers.py

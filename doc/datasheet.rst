@@ -72,7 +72,7 @@ The blocks are listed in the table below.
        a 2.1 x 2.1 um MIM cell with its plate driver
    * - arccap_resamp
      - extracted layout
-     - Two-stage Miller op-amp, C2 and the T-switch reset, 448 x 82 um
+     - Two-stage Miller op-amp, C2 and the T-switch reset, 457 x 82 um
    * - arccap_finedac
      - schematic
      - 255 units of 1 x 1 um with an attenuation array of 257 units of the
@@ -1024,12 +1024,12 @@ sign-off corners.
 ==========
 
 The residue amplifier is drawn by layout/arccap_resamp.tcl in Magic
-(448 x 82 um, ``make layout``), with C2 inside its ring of dummies, the
+(457 x 82 um, ``make layout``), with C2 inside its ring of dummies, the
 Miller, reset and filter capacitors, the poly resistors, and the transistor
 groups in their guard rings. It passes DRC in Magic and KLayout and LVS in
 netgen, and every bench that holds it simulates its extracted netlist
-(capacitance only). ``make extracted`` writes the same kind of netlist for
-the main command. The sequencer is placed and routed by the kit's OpenROAD
+(capacitance only), with each transistor's fingers as one device
+(``make merged``), as the main command does. The sequencer is placed and routed by the kit's OpenROAD
 flow (``python3 scripts/flow.py``).
 
 .. image:: resamp_layout.png

@@ -532,8 +532,9 @@ amplifier unless the schematic is named.
    * - The main command read 250 fF as 249.67 fF at tt on the schematics.
      - The bridge units carry the plate parasitic of the drawn C2, which
        the schematic C2 lacks, so the stage ratio was about 5 % off.
-     - The main command simulates the residue amplifier from its own
-       extraction (``make extracted``) and reads 249.96 fF.
+     - The main command simulates the residue amplifier from its
+       extraction (now the sign-off's, ``make merged``) and reads
+       249.96 fF.
    * - The first whole sign-off run with the calibration pairs stopped the
        boundary, convert_mismatch and flow benches on their time-outs of
        15, 10 and 20 minutes (CI run of 5f45bc4, 51 min).

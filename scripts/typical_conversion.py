@@ -18,10 +18,11 @@ COMBINED = PDK / "libs.tech" / "combined"
 KIT_INIT = PDK / "libs.tech" / "ngspice" / "spinit"
 LEAVES = ["arccap_bridge", "arccap_finedac", "arccap_comparator", "arccap_bias"]
 
-# The drawn residue amplifier is simulated from its extraction, as in the
-# sign-off, because the bridge units carry the plate parasitic that the drawn
-# C2 has and its schematic lacks.
-DRAWN = pathlib.Path("build") / "layout" / "arccap_resamp.spice"
+# The drawn residue amplifier is simulated from the netlist that the sign-off
+# simulates (its extraction with each transistor's fingers as one device),
+# because the bridge units carry the plate parasitic that the drawn C2 has
+# and its schematic lacks.
+DRAWN = pathlib.Path("build") / "extracted" / "arccap_resamp.merged.spice"
 
 FULL_SCALE_FF = 500.0
 

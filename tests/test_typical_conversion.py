@@ -241,5 +241,5 @@ def test_missing_extraction_fails_before_simulating(monkeypatch, capsys, tmp_pat
     (tmp_path / tc.DRAWN).unlink()
     monkeypatch.setattr(convert_run, "simulate", stand_in(CODES_TT, calls=calls))
     assert tc.main(["--sensor", "250"]) == 1
-    assert "arccap_resamp.spice" in capsys.readouterr().err
+    assert str(tc.DRAWN) in capsys.readouterr().err
     assert calls == []

@@ -158,9 +158,9 @@ the two run side by side on an otherwise idle machine). signoff extracts the lay
 scripts/merge_fingers.py writes the fingers of each transistor as one
 device of nf fingers, as the schematic has them (214 transistor lines as
 41, the parasitic capacitors unchanged), which gave the same code, offset
-and power in that run. `make` simulates layout/extract.tcl's extraction
-finger by finger: at 250 fF, 10.1 min of CPU for its three conversions and
-3.6 min of wall time. Conversions that two benches share on one netlist,
+and power in that run. `make` simulates the same netlist: at 250 fF it took
+4.4 min of CPU for its three conversions and 1.5 min of wall time, and read
+code 3188, as the converter bench of that CI run did. Conversions that two benches share on one netlist,
 corner and seed (the converter bench's 0, 250 and 500 fF, which the
 agreement bench converts too, and the slow calibration pairs, which the
 boundary bench starts from) run once in a sign-off run and the other bench
@@ -185,7 +185,7 @@ coarse code, and the eight fine decisions bring TOP back to VREF.
 
 ![One conversion at tt](doc/conversion_250ff.png)
 
-The residue amplifier as drawn by layout/arccap_resamp.tcl (448 x 82 um) is
+The residue amplifier as drawn by layout/arccap_resamp.tcl (457 x 82 um) is
 shown below: the C2 column inside its ring of dummies, the Miller, reset and
 filter capacitors, the poly resistors, and the transistor groups in their
 guard rings (`make picture`).
