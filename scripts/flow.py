@@ -20,7 +20,10 @@ STA      = FLOW_DIR / "sta.tcl"
 POWER    = FLOW_DIR / "power.tcl"
 DESIGN   = "arccap_sequencer"
 PLATFORM = "sky130hd"
-THREADS  = 2
+# The flow starts about 11 minutes into the sign-off, after the locked rows'
+# benches ahead of it, and its detailed routing (about 11 minutes of CPU)
+# ended the whole run with two threads, so it takes four.
+THREADS  = 4
 
 # slow and fast must match SLOW_LIB_FILES and FAST_LIB_FILES in the config
 LIBERTY = {
