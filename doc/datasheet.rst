@@ -23,7 +23,7 @@ errors and comparator offset are absorbed. The code is
 N = 128·D + 128 + 128·(F − 128)/S = 128·Cs/Cu + 192, with a fine span S of
 128 codes per Cu. The coarse unit Cu as the converter reads it is 10.68 fF
 at typical, 12.82 fF at slow and 8.82 fF at fast (the slope of the codes of
-0 and 500 fF in the converter bench of the CI run of 4dba5f9): the 10.1 fF
+0 and 500 fF in the converter bench of the CI run of c62dc49): the 10.1 fF
 of the 2.1 um MIM cell at typical and the 0.553 fF between its plates that
 the bridge carries for its drawing (section 13). The fine CDAC's
 attenuation array is trimmed to put S at 128, and after reset the sequencer
@@ -232,7 +232,7 @@ The corners of the sign-off are the following.
 5. Electrical characteristics
 =============================
 
-The figures below come from the CI run of 4dba5f9 (``.ci/run`` on a clean
+The figures below come from the CI run of c62dc49 (``.ci/run`` on a clean
 clone, which runs ``signoff run`` on signoff/resamp.toml and
 signoff/arccap.toml), at the three sign-off corners, with every row of the
 specification and of the project. "Extracted" marks a bench that holds the

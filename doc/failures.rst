@@ -557,7 +557,10 @@ amplifier unless the schematic is named.
        on the typical model alone (row ``model_inl_typical``), and the tests
        run beside the sign-off. With the shared runs and the fault alone,
        CI took 41.3 min and 318 min of CPU (1a4a771); with the merged
-       fingers too, 28.2 min and 195 min (4dba5f9).
+       fingers too, 28.2 min and 195 min (4dba5f9), and 30.4 min and
+       218 min on the next commit (78c94d7), where the sequencer's flow
+       ended the run. With four threads for the flow instead of two,
+       27.4 min and 211 min (c62dc49).
 
 The boundary bench was also run once at slow without the fine-gain
 calibration, with SPAN at 128.0 (``signoff sim signoff/arccap.toml

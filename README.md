@@ -45,7 +45,7 @@ in arccap_core, and the comparator output returns through one.
 ## 2. Results
 
 The table below gives the figures of the specification's rows and of the
-project's own rows from the CI run of 4dba5f9 (`.ci/run` on a clean clone,
+project's own rows from the CI run of c62dc49 (`.ci/run` on a clean clone,
 which runs `signoff run` on signoff/resamp.toml and signoff/arccap.toml),
 with the bench named in the row. The column "From" says where a figure
 comes from. "Extracted" marks a bench that holds the drawn residue
@@ -154,26 +154,28 @@ A transistor conversion at the converter bench's tolerance (reltol 3e-5)
 takes 76 s of CPU at tt on the netlist that the benches simulate, against
 127 s with the drawn amplifier as Magic extracts it, finger by finger (one
 250 fF conversion of benches/convert_one.sp with signoff's ngspice settings,
-the two run side by side on an otherwise idle machine). signoff extracts the layout and
-scripts/merge_fingers.py writes the fingers of each transistor as one
+the two run side by side on an otherwise idle machine). signoff extracts
+the layout and scripts/merge_fingers.py writes the fingers of each transistor as one
 device of nf fingers, as the schematic has them (214 transistor lines as
 41, the parasitic capacitors unchanged), which gave the same code, offset
 and power in that run. `make` simulates the same netlist: at 250 fF it took
 4.4 min of CPU for its three conversions and 1.5 min of wall time, and read
-code 3188, as the converter bench of that CI run did. Conversions that two benches share on one netlist,
+code 3188, as the converter bench of the CI run of c62dc49 did.
+Conversions that two benches share on one netlist,
 corner and seed (the converter bench's 0, 250 and 500 fF, which the
 agreement bench converts too, and the slow calibration pairs, which the
 boundary bench starts from) run once in a sign-off run and the other bench
 takes the log.
 
-The whole of CI (`.ci/run` on a clean clone of 4dba5f9 with an empty HOME:
+The whole of CI (`.ci/run` on a clean clone of c62dc49 with an empty HOME:
 set-up, `make check` beside both sign-off runs, the layout and the planted
-faults) took 1694 s (28.2 min) on 8 cores, with 192 min of user and 2.7 min
+faults) took 1643 s (27.4 min) on 8 cores, with 208 min of user and 2.9 min
 of system CPU time, within the 30 minutes that CI aims at. The run of
 6b18dc3 took 54.8 min with 366 min of user CPU; the merged fingers, the
 shared conversions, the thermometer fault judged on the typical model
-alone instead of its 36 mismatch samples, and the tests run beside the
-sign-off brought it down. The run before that one, with the 15-minute
+alone instead of its 36 mismatch samples, the tests run beside the
+sign-off, and four threads for the sequencer's flow, whose routing ended
+the run, brought it down. The run before that of 6b18dc3, with the 15-minute
 time-outs of the converter benches, stopped the boundary, mismatch and flow
 benches on their time-outs while the benches ran side by side, near 30
 processes on 8 cores.
