@@ -111,7 +111,8 @@ The pins of the IP are listed below. Logic levels are those of the supply.
      - 0.9 V reference, fed through 1 kohm and decoupled by 20 pF inside
    * - IBIAS
      - analog in
-     - 10 uA bias current into the IP
+     - 10 uA bias current into the IP, from a source on VDD that cannot
+       lift IBIAS above VDD (a PMOS mirror, for example)
    * - CLK
      - in
      - 1 MHz conversion clock
@@ -201,6 +202,9 @@ and heat.
      -
      - 1 pF each
      -
+
+A bias source whose compliance exceeds VDD, if it is on while VDD ramps,
+drives IBIAS and VBN above the supply and overstresses the bias mirror.
 
 The corners of the sign-off are the following.
 

@@ -415,3 +415,9 @@ run in the last column, and every row named is part of the CI run.
        that corner's own calibration. ``make results`` writes the README's
        results table from the sign-off's own values.
      - tests/test_typical_conversion.py and tests/test_results_table.py.
+   * - V10
+     - serious
+     - A bias source with compliance above VDD, on while VDD ramped, drove
+       IBIAS and VBN up to 52.3 V.
+     - The datasheet asks for a source on VDD that cannot lift IBIAS above it.
+     - Row ``bias_startup`` (PMOS mirror).
